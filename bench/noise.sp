@@ -30,7 +30,13 @@ ac lin 1 2meg 2meg
 let gain = mag(v(if_p) - v(if_n))
 let frozen_gain_db = db(gain)
 print frozen_gain_db
+set frozen_gain = "$&gain"
+
+* one point with a summary, so that every device's share is kept
 noise v(if_p,if_n) vrfp lin 1 2meg 2meg 1
-display
+let in_nv = onoise_spectrum / $frozen_gain * 1e9
+print in_nv
+set filetype=ascii
+write noise_shares.raw
 .endc
 .end

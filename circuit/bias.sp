@@ -54,19 +54,30 @@ xmstackn stack stack vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xmlowup low pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmlowpull low stack vss vss sg13_lv_nmos w=1u l=1u ng=1
 
-* ready = not (enb or kick or low)
+* supply slew detector
+* A supply still rising by more than about 25 mV/us holds the timer in reset, so that pre covers
+* the end of a fast ramp; slower ramps are followed by the error-pair gate bias itself.
+xcslew vdd slew cap_cmim w=36u l=36u
+xrslew slew vss vss rhigh w=0.5u l=3400u
+
+* ready = not (enb or kick or low or slew)
 xmrdp1 ready1 enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmrdp2 ready2 kick ready1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xmrdp3 ready low ready2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmrdp3 ready3 low ready2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmrdp4 ready slew ready3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmrdn4 ready slew vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmrdn1 ready enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmrdn2 ready kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmrdn3 ready low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmrstp rst ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmrstn rst ready vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* pre timer, one unit into 0.66 pF
-xmramp ramp pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xcramp ramp vss cap_cmim w=21u l=21u
+* pre timer
+* rppd into mim, so the width follows rc (about 160 k and 1.5 pF) and not the reference
+* current, which spreads by more than two to one over the corners
+xmrampon rampsup rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrramp rampsup ramp vss rppd w=0.5u l=300u
+xcramp ramp vss cap_cmim w=32u l=32u
 xmrampreset ramp rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmi1p rampb ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi1n rampb ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

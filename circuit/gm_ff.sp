@@ -21,40 +21,48 @@ xm3s vdd vdd c vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm4s vdd vdd d vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * error pair reference, 48 uA at code 16
+* the 1 pF takes the charge that the pre switches throw when they open
 xm5r ib_err ib_err vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xcerr ib_err vss cap_cmim w=26u l=26u
 
 * coupling to the error pair, bottom plate at the gate
-* 8 pF keeps the gate noise of the 2 Mohm bias below 1 nV/rtHz at 2 MHz
-xcc5 c g5 cap_cmim w=73u l=73u
-xcc6 d g6 cap_cmim w=73u l=73u
+* 2 pF, so that the pre switches recharge the gates from the reference within about 100 ns
+xcc5 c g5 cap_cmim w=36u l=36u
+xcc6 d g6 cap_cmim w=36u l=36u
 
 * gate bias
 * M5-M6 gate leakage is about 2 pA, so the bias path must stay well below a gigaohm.
 xrb5 g5 ib_err vss rhigh w=0.5u l=676u
 xrb6 g6 ib_err vss rhigh w=0.5u l=676u
 
-* pre holds the gates at their bias while the coupling settles
-xms5 g5 pre ib_err vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xms6 g6 pre ib_err vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* pre holds the gates at their bias while the sense nodes settle
+* The bias sits 0.65 to 0.71 V up, too high for an nmos switch alone at 1.14 V, so the switches
+* are transmission gates.
+xmpi preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmni preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms5 g5 pre ib_err vss sg13_lv_nmos w=2u l=0.13u ng=1
+xms6 g6 pre ib_err vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmsp5 g5 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmsp6 g6 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * pseudo-differential error pair, five reference units each, drains crosswise
 xm5 out_n g5 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7
 xm6 out_p g6 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7
 
 * bleed reference diodes
-xmpb ibp_bleed ibp_bleed vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1
-xmpt ibp_trim ibp_trim vdd vdd sg13_lv_pmos w=3.6u l=0.3u ng=2
+xmpb ibp_bleed ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmpt ibp_trim ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
 
 * fixed bleed, 9 units, leaves about 0.1 mA for the quad
-xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=13.5u l=0.3u ng=9
-xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=13.5u l=0.3u ng=9
+xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=9
+xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=9
 
 * code bleed, equal to one error device, so the quad current does not move with the code
-xm9t out_p ibp_trim vdd vdd sg13_lv_pmos w=25.2u l=0.3u ng=14
-xm10t out_n ibp_trim vdd vdd sg13_lv_pmos w=25.2u l=0.3u ng=14
+xm9t out_p ibp_trim vdd vdd sg13_lv_pmos w=9.8u l=0.13u ng=14
+xm10t out_n ibp_trim vdd vdd sg13_lv_pmos w=9.8u l=0.13u ng=14
 
 * rf_cm replica at the pair's current density
-xmpr rf_cm ibp_bleed vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1
+xmpr rf_cm ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm1r rf_cm rf_cm ar vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrr ar vss vss rppd w=0.5u l=21u
 xccm rf_cm vss cap_cmim w=20u l=20u

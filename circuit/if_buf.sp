@@ -1,8 +1,8 @@
 .subckt if_buf vdd vss ifx_p ifx_n if_p if_n ib_if
 
 * load resistors
-xrlp vdd ifx_p vss rppd w=1u l=15.7u                 ; 4.1k, carries the whole quad current
-xrln vdd ifx_n vss rppd w=1u l=15.7u
+xrlp vdd ifx_p vss rppd w=1u l=15u                   ; 3.9k, carries the whole quad current
+xrln vdd ifx_n vss rppd w=1u l=15u
 
 * if filter
 xcfp ifx_p vss cap_cmim w=14u l=14u                  ; 0.29 pF, pole near 90 MHz with RL and the follower gate

@@ -1,0 +1,126 @@
+akemix start-up, enable step and supply ramp, code 16
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+ven en 0 dc {vdd} pwl(0 0 50n 0 50.1n {vdd})
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 {vdd}
+
+* rf terminated, lo held at +300 mV differential
+rrfp rf_cm rf_p 50
+rrfn rf_cm rf_n 50
+vlop losp lo_cm 150m
+vlon losn lo_cm -150m
+rlop losp lo_p 25
+rlon losn lo_n 25
+
+.include circuit/akemix.sp
+xdut vdd 0 rf_p rf_n rf_cm lo_p lo_n lo_cm if_p if_n en trim0 trim1 trim2 trim3 trim4 akemix
+rload if_p if_n 10k
+cload if_p if_n 1p
+
+.control
+* user-side diodes of ib_gm, ib_err, ibp_bleed, ibp_trim, ib_lo and ib_if, then the
+* gm_ff tails, error pair and bleeds, the lo tail and the if follower sinks
+set devices = ( n.xdut.xgm.xmtd.nsg13_lv_nmos n.xdut.xgm.xm5r.nsg13_lv_nmos n.xdut.xgm.xmpb.nsg13_lv_pmos n.xdut.xgm.xmpt.nsg13_lv_pmos n.xdut.xlo.xm0.nsg13_lv_nmos n.xdut.xif.xmref.nsg13_lv_nmos n.xdut.xgm.xm7.nsg13_lv_nmos n.xdut.xgm.xm8.nsg13_lv_nmos n.xdut.xgm.xm5.nsg13_lv_nmos n.xdut.xgm.xm6.nsg13_lv_nmos n.xdut.xgm.xm9.nsg13_lv_pmos n.xdut.xgm.xm9t.nsg13_lv_pmos n.xdut.xlo.xm5.nsg13_lv_nmos n.xdut.xif.xmkp.nsg13_lv_nmos n.xdut.xif.xmkn.nsg13_lv_nmos )
+save v(vdd) v(xdut.pre)
+foreach d $devices
+  save @{$d}[ids]
+end
+
+* final values from the enabled operating point
+* The sources carry their dc value here and their waveform in the transients.
+op
+let vs = v(vdd)
+set supply = "$&vs"
+let count = 0
+foreach d $devices
+  let count = count + 1
+end
+set count = "$&count"
+let final = vector(count)
+let k = 0
+foreach d $devices
+  let final[k] = @{$d}[ids]
+  if abs(final[k]) < 1u
+    echo "error: $d carries no current at the operating point"
+  end
+  let k = k + 1
+end
+set final_currents = ( $&final )
+
+* enable step at 50 ns
+tran 0.2n 3u 0 1n
+let n = length(time) - 1
+if time[n] < 2.999u
+  echo "error: enable transient stopped early"
+end
+let final = vector($count)
+let k = 0
+foreach value $final_currents
+  let final[k] = $value
+  let k = k + 1
+end
+let last = 0
+let k = 0
+foreach d $devices
+  let x = @{$d}[ids]
+  let bad = abs(x - final[k]) gt 0.05*abs(final[k])
+  let t = vecmax(time*bad)
+  let end_error = 100*(x[n] - final[k])/final[k]
+  echo "$d last outside 5 % at $&t s, $&end_error % off at the end"
+  if t > last
+    let last = t
+  end
+  let k = k + 1
+end
+if last ge time[n]
+  echo "note: a current is still outside 5 % at the end of the enable transient"
+end
+let settle_ns = (last - 50n)*1e9
+let high = v(xdut.pre) gt 0.5*v(vdd)
+let pre_ns = (vecmax(time*high) - 50n)*1e9
+echo "settle_ns = $&settle_ns"
+echo "pre_ns = $&pre_ns"
+
+* 20 us supply ramp, en tied to vdd
+alter @vdd[pwl] = [ 0 0 20u $supply ]
+alter @ven[pwl] = [ 0 0 20u $supply ]
+tran 1n 25u 0 5n
+let n = length(time) - 1
+if time[n] < 24.999u
+  echo "error: ramp transient stopped early"
+end
+let final = vector($count)
+let k = 0
+foreach value $final_currents
+  let final[k] = $value
+  let k = k + 1
+end
+let last = 0
+let k = 0
+foreach d $devices
+  let x = @{$d}[ids]
+  let bad = abs(x - final[k]) gt 0.05*abs(final[k])
+  let t = vecmax(time*bad)
+  let end_error = 100*(x[n] - final[k])/final[k]
+  echo "$d last outside 5 % at $&t s, $&end_error % off at the end"
+  if t > last
+    let last = t
+  end
+  let k = k + 1
+end
+if last ge time[n]
+  echo "note: a current is still outside 5 % at the end of the ramp transient"
+end
+let ramp_settle_ns = (last - 20u)*1e9
+if ramp_settle_ns < 0
+  let ramp_settle_ns = 0
+end
+let high = v(xdut.pre) gt 0.5*v(vdd)
+let ramp_pre_end_ns = (vecmax(time*high) - 20u)*1e9
+echo "ramp_settle_ns = $&ramp_settle_ns"
+echo "ramp_pre_end_ns = $&ramp_pre_end_ns"
+.endc
+.end
