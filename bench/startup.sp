@@ -84,43 +84,64 @@ let pre_ns = (vecmax(time*high) - 50n)*1e9
 echo "settle_ns = $&settle_ns"
 echo "pre_ns = $&pre_ns"
 
-* 20 us supply ramp, en tied to vdd
-alter @vdd[pwl] = [ 0 0 20u $supply ]
-alter @ven[pwl] = [ 0 0 20u $supply ]
-tran 1n 25u 0 5n
-let n = length(time) - 1
-if time[n] < 24.999u
-  echo "error: ramp transient stopped early"
-end
-let final = vector($count)
-let k = 0
-foreach value $final_currents
-  let final[k] = $value
-  let k = k + 1
-end
-let last = 0
-let k = 0
-foreach d $devices
-  let x = @{$d}[ids]
-  let bad = abs(x - final[k]) gt 0.05*abs(final[k])
-  let t = vecmax(time*bad)
-  let end_error = 100*(x[n] - final[k])/final[k]
-  echo "$d last outside 5 % at $&t s, $&end_error % off at the end"
-  if t > last
-    let last = t
+* supply ramps of 1 us, 20 us and 1 ms, en tied to vdd
+* The step is coarse on the ramp and fine for 5 us after it, where the figure is taken.
+set worst = 0
+set worst_pre = -1
+foreach ramp 1e-6 2e-5 1e-3
+  let ramp_end = $ramp
+  let stop = ramp_end + 5e-6
+  set stop = "$&stop"
+  alter @vdd[pwl] = [ 0 0 $ramp $supply ]
+  alter @ven[pwl] = [ 0 0 $ramp $supply ]
+  if ramp_end > 100u
+    tran 10n $stop 0 20n
+  else
+    tran 1n $stop 0 5n
   end
-  let k = k + 1
+  let ramp_end = $ramp
+  let stop = $stop
+  let n = length(time) - 1
+  if time[n] < stop - 1n
+    echo "error: ramp transient of $ramp s stopped early"
+  end
+  let final = vector($count)
+  let k = 0
+  foreach value $final_currents
+    let final[k] = $value
+    let k = k + 1
+  end
+  let last = 0
+  let k = 0
+  foreach d $devices
+    let x = @{$d}[ids]
+    let bad = abs(x - final[k]) gt 0.05*abs(final[k])
+    let t = vecmax(time*bad)
+    if t > last
+      let last = t
+    end
+    let k = k + 1
+  end
+  if last ge time[n]
+    echo "note: a current is still outside 5 % at the end of the $ramp s ramp"
+  end
+  let settle = (last - ramp_end)*1e9
+  if settle < 0
+    let settle = 0
+  end
+  let high = v(xdut.pre) gt 0.5*v(vdd)
+  let pre_end = (vecmax(time*high) - ramp_end)*1e9
+  echo "ramp of $ramp s: settle $&settle ns, pre ends $&pre_end ns after the ramp"
+  let previous = $worst
+  if settle > previous
+    set worst = "$&settle"
+  end
+  let previous = $worst_pre
+  if pre_end > previous
+    set worst_pre = "$&pre_end"
+  end
 end
-if last ge time[n]
-  echo "note: a current is still outside 5 % at the end of the ramp transient"
-end
-let ramp_settle_ns = (last - 20u)*1e9
-if ramp_settle_ns < 0
-  let ramp_settle_ns = 0
-end
-let high = v(xdut.pre) gt 0.5*v(vdd)
-let ramp_pre_end_ns = (vecmax(time*high) - 20u)*1e9
-echo "ramp_settle_ns = $&ramp_settle_ns"
-echo "ramp_pre_end_ns = $&ramp_pre_end_ns"
+echo "ramp_settle_ns = $worst"
+echo "ramp_pre_end_ns = $worst_pre"
 .endc
 .end

@@ -30,10 +30,11 @@ xcerr ib_err vss cap_cmim w=26u l=26u
 xcc5 c g5 cap_cmim w=36u l=36u
 xcc6 d g6 cap_cmim w=36u l=36u
 
-* gate bias
-* M5-M6 gate leakage is about 2 pA, so the bias path must stay well below a gigaohm.
-xrb5 g5 ib_err vss rhigh w=0.5u l=676u
-xrb6 g6 ib_err vss rhigh w=0.5u l=676u
+* gate bias, 1 Mohm
+* M5-M6 gate leakage is about 2 pA, so the bias path must stay well below a gigaohm, and with 2 pF
+* the gates follow a 1 ms supply ramp to within a few mV.
+xrb5 g5 ib_err vss rhigh w=0.5u l=338u
+xrb6 g6 ib_err vss rhigh w=0.5u l=338u
 
 * pre holds the gates at their bias while the sense nodes settle
 * The bias sits 0.65 to 0.71 V up, too high for an nmos switch alone at 1.14 V, so the switches
@@ -45,7 +46,7 @@ xms6 g6 pre ib_err vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmsp5 g5 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmsp6 g6 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* pseudo-differential error pair, five reference units each, drains crosswise
+* pseudo-differential error pair, seven reference units each, drains crosswise
 xm5 out_n g5 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7
 xm6 out_p g6 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7
 

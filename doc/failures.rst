@@ -8,10 +8,9 @@ Transconductor
 --------------
 
 Sense pole at 2.3 GHz (tt)
-   The correction path lagged by 23 degrees at 1 GHz. The multi-megohm rhigh gate bias of the error
-   pair put about 80 fF of its own capacitance on each gate, which loaded the sense node through the
-   coupling capacitor. The bias resistor was cut to 2 Mohm and the coupling capacitor raised to 8 pF,
-   so the gate noise stays near 1 nV/rtHz at 2 MHz with a quarter of the parasitic.
+   The correction path lagged by 23 degrees at 1 GHz. The 5 Mohm rhigh gate bias of the error pair
+   put about 80 fF of its own capacitance on each gate, which loaded the sense node through the
+   coupling capacitor. The bias resistor was cut to 2 Mohm, with about a quarter of the parasitic.
 
 Error-pair gates 51 mV low (tt)
    Off NMOS leakers (gigaohms) replaced the rhigh bias for a while. The error devices' gate
@@ -29,10 +28,22 @@ No IM3 null against the trim code at RF (tt)
 Conversion gain 3.2 dB (tt)
    The first whole-circuit run lost 4 dB at the out node and 2 dB in the quad. Only 63% of the RF
    current reached the quad, because the quad current was 53 uA (see the gate offset above) and the
-   out node's capacitance took the rest. The loads were raised to 4.1 kohm, the degeneration cut to
-   450 ohm, the error pair widened to seven reference units, the quad switches cut to 8u/0.13u and
-   the LO tail raised to 840 uA. The gain is 8.6 dB at tt and 8.1 dB at ss_cold with the circuit
-   started from its operating point.
+   out node's capacitance took the rest. The loads were raised to 3.9 kohm, the degeneration cut to
+   450 ohm, the error pair widened to seven reference units, the bleeds cut to L = 0.13 um, the quad
+   switches cut to 8u/0.13u and the LO tail raised to 840 uA.
+
+Two-tone IM3 -44.8 dBc (tt)
+   With 4.1 kohm loads the IF minimum left the on switches about 80 mV of V_DS, and IM3 of the whole
+   circuit at code 0 was -44.8 dBc. More quad current made it worse (-44.3 dBc), which pointed at the
+   ifx headroom rather than the quad's current margin. 3.9 kohm trades 0.3 dB of gain for 0.6 dB of
+   IM3, and the smaller bleeds took 1.3 dB more.
+
+Error-pair gates not restored at enable (all corners)
+   The sense nodes jump by about 1 V when the fingers start conducting, and through 8 pF they dragged
+   the gates below ground. The NMOS pass switches could not pass a 0.65 to 0.71 V bias at 1.14 V, and
+   the 48 uA reference needed about 770 ns to recharge 16 pF. The coupling capacitors are now 2 pF,
+   the switches are transmission gates with a local inverter, and a 1 pF capacitor on ib_err takes
+   the charge that the switches throw when they open.
 
 Noise 21.8 nV/rtHz (tt)
    The frozen-quad estimate at 2 MHz is dominated by flicker noise of the short-channel error pair,
@@ -77,6 +88,16 @@ Bias
 NMOS mirrors 17% high
    L = 1 um NMOS units in weak inversion lose about 7% per 100 mV of V_DS. The unit is now L = 2 um
    and every NMOS output is cascoded.
+
+pre width tracked the reference current
+   A unit current into a MIM capacitor gave 102 to 388 ns over the corners. An rppd resistor into the
+   MIM capacitor, switched by the timer reset, gives 160 to 293 ns.
+
+Error-pair gates upset after a supply ramp
+   After pre ended at about 0.9 V, the sense nodes followed the rest of a 20 us ramp and coupled it
+   into the gates, which then recovered with the bias time constant. A slew detector (2 pF from vdd
+   into 10 Mohm) now holds the timer in reset while the supply rises faster than about 25 mV/us, and
+   slower ramps are followed by the 2 Mohm gate bias.
 
 Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises
