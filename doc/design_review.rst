@@ -29,10 +29,10 @@ Findings on the plan
    * - 2
      - The sense node lags at RF and the correction cancels little.
      - Defeats the technique
-     - Sense cascodes sized with the fingers, error pair kept small, gate bias with little
-       capacitance. The sense path lags about 9 degrees at 1 GHz with 2 pF of coupling.
-     - The block run at RF (IM3 against code); the correction's phase was read with an .ac during
-       design and is not a committed bench
+     - Held. Sense cascodes sized with the fingers, error pair kept small, gate bias with little
+       capacitance, yet the correction lags the error by 30 degrees at 2.45 GHz, against a 14
+       degree budget, so little of the RF residue can be cancelled.
+     - gm_ff block bench (runs/gm_ff_block_tt.txt); the block run of IM3 against code
    * - 3
      - DC sweeps cannot see an AC-coupled correction.
      - Blocks the trim and model rows
@@ -47,16 +47,17 @@ Findings on the plan
    * - 5
      - A 100 kohm gate bias adds about 61 nV/rtHz at the input.
      - Blocks noise
-     - 2 Mohm rhigh with 8 pF coupling, about 0.9 nV/rtHz each at the input. pre holds the gates
-       after enable.
+     - Built as 1 Mohm rhigh behind 2 pF, a compromise with enable settling and the supply ramp
+       (second review, case 5). pre holds the gates after enable. The noise row is missed, but
+       mostly through flicker noise of the error pair, the sense cascodes and the bleeds.
      - noise's share list names the bias resistors (xrb5, xrb6); startup covers pre
    * - 6
      - The quad current moves with the code and the corner.
      - Blocks IM3 at low codes and at ss_cold
      - The bleed has a fixed part and a code part equal to one error device, fed from the DAC's
-       PMOS copy. The quad current still falls to about 58 uA a side at ss_cold because the
-       reference runs 33% low there.
-     - twotone at each corner; a DC sweep of I_q against code is not yet recorded
+       PMOS copy. At tt the quad current moves from 109 to 104 uA a side over codes 0 to 31. It
+       falls to about 60 uA a side at ss_cold because the reference runs 33% low there.
+     - gm_ff block bench (runs/gm_ff_block_tt.txt); twotone at each corner
    * - 7
      - The out node's capacitance costs gain.
      - Blocks the gain rows
@@ -132,6 +133,7 @@ Cases from a second review
      - After a slow supply ramp with en high, the error-pair gates stay wrong for tens of
        microseconds.
      - Blocks gain and correction after power-up
-     - The gate bias is now 2 Mohm with 8 pF (16 us), and pre is held until the supply detector
-       trips. A 20 us ramp is run in the startup bench.
-     - startup (ramp_settle_ns)
+     - Held for the plan. The gate bias is now 1 Mohm with 2 pF (about 2 us), pre is held while a
+       slew detector sees the supply rising faster than about 25 mV/us, and ramps of 1 us, 20 us
+       and 1 ms are run.
+     - startup (ramp_settle_ns, the worst of the three ramps)

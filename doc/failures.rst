@@ -45,10 +45,11 @@ Error-pair gates not restored at enable (all corners)
    the switches are transmission gates with a local inverter, and a 1 pF capacitor on ib_err takes
    the charge that the switches throw when they open.
 
-Noise 21.8 nV/rtHz (tt)
+Noise 21.8 to 34 nV/rtHz (tt)
    The frozen-quad estimate at 2 MHz is dominated by flicker noise of the short-channel error pair,
    the sense cascodes and the PMOS bleeds, whose noise reaches the IF directly when the quad is
-   frozen. The row stays pending.
+   frozen. It rose from 21.8 to 34 nV/rtHz when the coupling capacitors went from 8 to 2 pF and the
+   bleeds to L = 0.13 um. The row stays pending.
 
 IF buffer
 ---------
@@ -96,8 +97,9 @@ pre width tracked the reference current
 Error-pair gates upset after a supply ramp
    After pre ended at about 0.9 V, the sense nodes followed the rest of a 20 us ramp and coupled it
    into the gates, which then recovered with the bias time constant. A slew detector (2 pF from vdd
-   into 10 Mohm) now holds the timer in reset while the supply rises faster than about 25 mV/us, and
-   slower ramps are followed by the 2 Mohm gate bias.
+   into 10 Mohm) now holds the timer in reset while the supply rises faster than about 25 mV/us.
+   With a 2 Mohm bias a 1 ms ramp still left the error pair 5% off for 970 ns after the ramp at
+   ss_cold, so the bias is 1 Mohm, which follows slow ramps to within a few mV.
 
 Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises

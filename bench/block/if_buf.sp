@@ -6,10 +6,10 @@ iref vdd_bench ib_if 20u
 
 xbuf vdd 0 ifx_p ifx_n if_p if_n ib_if if_buf
 
-* quad stand-in, 150 uA a side with a differential signal current
+* quad stand-in, 100 uA a side with a differential signal current
 .param amp20=0 amp30=0
-iqp ifx_p 0 dc 150u ac 0.5 sin(150u {amp20} 20meg 0 0 90)
-iqn ifx_n 0 dc 150u ac 0.5 180 sin(150u {-amp20} 20meg 0 0 90)
+iqp ifx_p 0 dc 100u ac 0.5 sin(100u {amp20} 20meg 0 0 90)
+iqn ifx_n 0 dc 100u ac 0.5 180 sin(100u {-amp20} 20meg 0 0 90)
 iqp30 ifx_p 0 dc 0 sin(0 {amp30} 30meg 0 0 90)
 iqn30 ifx_n 0 dc 0 sin(0 {-amp30} 30meg 0 0 90)
 
@@ -21,16 +21,11 @@ cload if_p if_n 1p
 op
 let ifx_v = (v(ifx_p) + v(ifx_n)) / 2
 let if_v = (v(if_p) + v(if_n)) / 2
-let idd_if_ma = (-i(vdd) - 300u) * 1000
-let pbias_v = v(xbuf.pbias)
+let idd_if_ma = (-i(vdd) - 200u) * 1000
 let follower_ua = @n.xbuf.xmfp.nsg13_lv_nmos[ids] * 1e6
 let follower_gm_ms = @n.xbuf.xmfp.nsg13_lv_nmos[gm] * 1000
-let source_ua = @n.xbuf.xmsp.nsg13_lv_pmos[ids] * 1e6
-let source_gm_ms = @n.xbuf.xmsp.nsg13_lv_pmos[gm] * 1000
-let source_vdsat = @n.xbuf.xmsp.nsg13_lv_pmos[vdss]
 let sink_vdsat = @n.xbuf.xmkp.nsg13_lv_nmos[vdss]
-print ifx_v if_v idd_if_ma pbias_v follower_ua follower_gm_ms source_ua source_gm_ms source_vdsat sink_vdsat
-set source_vdsat = $&source_vdsat
+print ifx_v if_v idd_if_ma follower_ua follower_gm_ms sink_vdsat
 set sink_vdsat = $&sink_vdsat
 
 * transimpedance for 1 A of differential quad current
@@ -69,14 +64,11 @@ alterparam amp30 = $amp30_value
 reset
 save v(vdd) v(ifx_p) v(ifx_n) v(if_p) v(if_n) i(vdd)
 tran 0.05n 160n 0 0.05n
-let source_vsd = v(vdd) - v(ifx_p)
-meas tran source_vsd_v min source_vsd from=60n to=160n
 meas tran ifx_max_v max v(ifx_p) from=60n to=160n
 meas tran ifx_min_v min v(ifx_p) from=60n to=160n
 meas tran if_min_v min v(if_p) from=60n to=160n
-let source_margin_v = source_vsd_v - $source_vdsat
 let sink_margin_v = if_min_v - $sink_vdsat
-print source_margin_v sink_margin_v
+print sink_margin_v
 wrdata if_out.txt v(if_p)-v(if_n)
 shell python3 $ROOT/tools/im3.py if_out.txt --start 60e-9 || echo error: im3.py failed
 

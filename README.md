@@ -33,14 +33,17 @@ The project needs the sign-off command `signoff`, ngspice with the IHP SG13G2 mo
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 `signoff/pending`.
 
-Run the whole mixer at tt and print its gain and IM3:
+On a fresh machine two commands do all the set-up and the work. The first runs the whole mixer at
+tt and prints its gain and IM3, the second passes the tests:
 
     make mixer
-
-Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, then the pending
-list):
-
     bash .ci/run
+
+`.ci/run` installs what the tests import (make from Debian, pytest and numpy from PyPI) and runs
+the test command, which runs pytest, then `signoff run` on each configuration in `signoff/`, then
+prints the pending list:
+
+    make test
 
 `make rf-null` repeats the block run of IM3 against the trim code at tt and writes
 `runs/rf_null_tt.txt`.
