@@ -21,7 +21,8 @@ xm1c nbias ncas nlow vss sg13_lv_nmos w=20u l=0.5u ng=10
 xm2 pbias nbias degen vss sg13_lv_nmos w=40u l=2u ng=40
 xm3 lift pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xm4 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xrdegen degen vss vss rppd w=2u l=38u
+* rsil's +3100 ppm/K offsets the thermal voltage, so the current holds over temperature
+xrdegen degen vss vss rsil w=0.5u l=364u
 
 * level shift, so that xm3 sees about the v_sd of xm4 and the nmos and pmos
 * mirrors start from the same current

@@ -47,16 +47,16 @@ xmsp5 g5 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmsp6 g6 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * pseudo-differential error pair, seven reference units each, drains crosswise
-xm5 out_n g5 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7
-xm6 out_p g6 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7
+xm5 out_n g5 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=8
+xm6 out_p g6 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=8
 
 * bleed reference diodes
 xmpb ibp_bleed ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmpt ibp_trim ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
 
 * fixed bleed, 9 units, leaves about 0.1 mA for the quad
-xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=9
-xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=9
+xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=10
+xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=10
 
 * code bleed, equal to one error device, so the quad current does not move with the code
 xm9t out_p ibp_trim vdd vdd sg13_lv_pmos w=9.8u l=0.13u ng=14

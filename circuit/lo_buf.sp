@@ -5,9 +5,9 @@ xm0 ib_lo ib_lo vss vss sg13_lv_nmos w=2u l=0.5u ng=1      ; 10 ua/um, long for 
 xm5 tail ib_lo vss vss sg13_lv_nmos w=84u l=0.5u ng=42     ; x42, 840 ua
 
 * cml pair
-xm1 lo_q_n lo_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8   ; 20 ua/um, fully steers with 300 mv peak in
+xm1 lo_q_n lo_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8   ; fully steers with 300 mv peak in
 xm2 lo_q_p lo_n tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xr1 vdd lo_q_p vss rppd w=2u l=5u                           ; about 0.7 kohm, 0.4 v swing at 5 ghz with the quad
+xr1 vdd lo_q_p vss rppd w=2u l=5u                           ; about 0.7 kohm, 0.5 v swing with the quad at 840 ua
 xr2 vdd lo_q_n vss rppd w=2u l=5u
 
 * input common mode replica

@@ -30,7 +30,7 @@ Conversion gain 3.2 dB (tt)
    current reached the quad, because the quad current was 53 uA (see the gate offset above) and the
    out node's capacitance took the rest. The loads were raised to 3.9 kohm, the degeneration cut to
    450 ohm, the error pair widened to seven reference units, the bleeds cut to L = 0.13 um, the quad
-   switches cut to 8u/0.13u and the LO tail raised to 840 uA.
+   switches cut to 8u/0.13u (later 7u) and the LO tail raised to 840 uA.
 
 Two-tone IM3 -44.8 dBc (tt)
    With 4.1 kohm loads the IF minimum left the on switches about 80 mV of V_DS, and IM3 of the whole
@@ -105,6 +105,15 @@ Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises
    with vdd. A second one, an rhigh divider against a weak PMOS, tripped between 0.55 and 1.2 V over
    corners. The diode stack against a quarter of a reference unit trips between 0.8 and 0.97 V.
+
+Reference 33% low at ss_cold and 42% high at ff_hot
+   The beta multiplier runs in weak inversion, so its current follows the thermal voltage over an
+   rppd resistor. At ss_cold the quad current fell below the two-tone peak (IM3 -43.8 dBc) and at
+   ff_hot the load drop left the on switches 67 mV of V_DS (IM3 -43.9 dBc). The reference resistor
+   is now rsil, whose +3100 ppm/K cancels most of the thermal voltage's slope, and the currents
+   span -15% to +23%. The quad switches went to 7u/0.13u, which lowers the out node by about 15 mV,
+   and the error devices and fixed bleeds to even finger counts, which trims their drain
+   capacitance. The gain margin at ff_hot is about 0.1 dB.
 
 ib_err and ibp_trim apart by 4.7% (ss_cold)
    The level-shift diode in the reference leaves the PMOS side 0.28 V of V_SD at ss_cold. Open.
