@@ -55,20 +55,22 @@ Findings on the plan
      - The quad current moves with the code and the corner.
      - Blocks IM3 at low codes and at ss_cold
      - The bleed has a fixed part and a code part equal to one error device, fed from the DAC's
-       PMOS copy. At tt the quad current moves from 109 to 104 uA a side over codes 0 to 31. It
-       falls to about 60 uA a side at ss_cold because the reference runs 33% low there.
+       PMOS copy. At tt the quad current moves from 109 to 104 uA a side over codes 0 to 31. The
+       reference resistor is rsil, whose temperature coefficient offsets the thermal voltage, so
+       the currents span -15% to +23% over the corners instead of -33% to +42%.
      - gm_ff block bench (runs/gm_ff_block_tt.txt); twotone at each corner
    * - 7
      - The out node's capacitance costs gain.
      - Blocks the gain rows
-     - Quad switches 8u/0.13u, error devices kept small, loads 4.1 kohm, degeneration 450 ohm.
-       About 75% of the RF current reaches the quad at tt.
+     - Quad switches 7u/0.13u, error devices kept small, bleeds at L = 0.13 um, loads 3.9 kohm,
+       degeneration 450 ohm. About 75% of the RF current reaches the quad at tt, and the gain is
+       8.11 dB at ff_hot, 0.11 dB above the limit.
      - mixer at every corner
    * - 8
      - The out node falls near 0.40 V at the LO crossing at ss_cold.
      - Loses margin and IM3 at ss_cold
-     - Switch sizing and the LO swing set the crossing level. Not yet re-measured after the gain
-       changes.
+     - Switch sizing and the LO swing set the crossing level. The operating-point table of the
+       stack at the crossing at ss_cold is not yet recorded; IM3 at ss_cold is -45.25 dBc.
      - lo_buf block bench at ss_cold; twotone at ss_cold
    * - 9
      - The sign of the sensed error was stated wrongly.
@@ -114,8 +116,10 @@ Cases from a second review
      - A quad current of 1.3 times the RF peak cannot give both IM3 and gain.
      - Blocks IM3 or gain
      - Held in part. A PMOS source at ifx to let the quad carry more current was built and removed,
-       because its noise doubled the IF noise and its headroom failed at ff_hot. The quad carries
-       about 1.3 times the peak at tt, and the frozen quad sets an RF IM3 floor near -56 dBc.
+       because its noise doubled the IF noise and its headroom failed at ff_hot. More quad current
+       at tt made IM3 worse (-44.3 against -44.8 dBc), because the IF minimum then left the on
+       switches too little V_DS. The whole circuit now reaches -45.25 to -46.9 dBc with 0.1 to
+       0.4 dB of gain margin.
      - twotone; if_buf block bench
    * - 3
      - The quad current is a small difference of large currents, and no row checks it under
