@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Trim code and two-tone IM3 on transistors at one corner.
-
-Until the behavioural model and its trim procedure exist, the code is taken from a block run at this
-corner: gm_ff loaded by the quad with its gates held at the CML levels and by if_buf, two 40 mV tones
-50 MHz apart around 2.45 GHz, IM3 of the quad's RF current at nine codes. The whole circuit then runs
-the specification's two-tone test at that code, and at tt also at code 16.
-"""
+"""Trim code and two-tone IM3 on transistors at one corner."""
 
 import os
 import re
@@ -29,6 +23,20 @@ TONE_V = 0.04
 TRIM_SOURCES = "\n".join(
     f"vt{bit} trim{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(5))
 
+
+
+def tone_sources(second_ghz):
+    """Two tones of 40 mV peak differential, 2.45 GHz and the second, through 50 ohm a side."""
+    return f"""* tones at 2.45 and {second_ghz} GHz, 40 mV peak differential each, 50 ohm a side
+vsp1 sp1 rf_cm sin(0 20m 2.45g 0 0 0)
+vsp2 sp2 sp1 sin(0 20m {second_ghz}g 0 0 0)
+vsn1 sn1 rf_cm sin(0 -20m 2.45g 0 0 0)
+vsn2 sn2 sn1 sin(0 -20m {second_ghz}g 0 0 0)
+rsp sp2 rf_p 50
+rsn sn2 rf_n 50
+"""
+
+
 BLOCK_DECK = f"""gm_ff two-tone at rf with its real load
 .include {HEADER}
 .include {NETLIST}
@@ -38,14 +46,7 @@ ven en 0 {{vdd}}
 {TRIM_SOURCES}
 xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_trim ib_lo ib_if pre bias
 
-* two tones of 40 mV peak differential, 50 ohm a side
-vsp1 sp1 rf_cm sin(0 20m 2.45g 0 0 0)
-vsp2 sp2 sp1 sin(0 20m 2.50g 0 0 0)
-vsn1 sn1 rf_cm sin(0 -20m 2.45g 0 0 0)
-vsn2 sn2 sn1 sin(0 -20m 2.50g 0 0 0)
-rsp sp2 rf_p 50
-rsn sn2 rf_n 50
-xgm vdd 0 rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre gm_ff
+{tone_sources(2.50)}xgm vdd 0 rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre gm_ff
 
 * quad gates held at the CML high and low levels
 vmp out_p quad_p 0
@@ -81,14 +82,7 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {trims}
 
-* tones at 2.450 and 2.460 GHz, 40 mV peak differential each, 50 ohm a side
-vsp1 sp1 rf_cm sin(0 20m 2.45g 0 0 0)
-vsp2 sp2 sp1 sin(0 20m 2.46g 0 0 0)
-vsn1 sn1 rf_cm sin(0 -20m 2.45g 0 0 0)
-vsn2 sn2 sn1 sin(0 -20m 2.46g 0 0 0)
-rsp sp2 rf_p 50
-rsn sn2 rf_n 50
-
+{tones}
 * lo at 2.43 GHz, 300 mV peak differential, 25 ohm a side
 vlop losp lo_cm sin(0 150m 2.43g 0 0 0)
 vlon losn lo_cm sin(0 -150m 2.43g 0 0 0)
@@ -133,7 +127,8 @@ def block_im3(code):
 
 
 def whole_run(code):
-    deck = WHOLE_DECK.format(code=code, header=HEADER, netlist=NETLIST, root=ROOT, trims=TRIM_SOURCES)
+    deck = WHOLE_DECK.format(code=code, header=HEADER, netlist=NETLIST, root=ROOT, trims=TRIM_SOURCES,
+                             tones=tone_sources(2.46))
     simulate(f"whole_{code}", deck)
     try:
         results = im3.measure(FOLDER / f"whole_{code}", 60e-9, 100e-9, [20e6, 30e6])
@@ -144,6 +139,7 @@ def whole_run(code):
 
 
 def main():
+    # the code comes from a block run until the model and its trim procedure exist
     simulate("block", BLOCK_DECK)
     sweep = {code: block_im3(code) for code in BLOCK_CODES}
     print("block run, rf IM3 against code (schematic, frozen quad):")
