@@ -48,8 +48,9 @@ Findings on the plan
      - A 100 kohm gate bias adds about 61 nV/rtHz at the input.
      - Blocks noise
      - Built as 1 Mohm rhigh behind 2 pF, a compromise with enable settling and the supply ramp
-       (second review, case 5). pre holds the gates after enable. The noise row is missed, but
-       mostly through flicker noise of the error pair, the sense cascodes and the bleeds.
+       (second review, case 5). pre holds the gates after enable. The case holds for the built
+       design: each bias resistor adds about 5 nV/rtHz at the input at tt, within a total of 34
+       nV/rtHz that flicker noise of the error pair, the sense cascodes and the bleeds dominates.
      - noise's share list names the bias resistors (xrb5, xrb6); startup covers pre
    * - 6
      - The quad current moves with the code and the corner.

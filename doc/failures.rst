@@ -49,7 +49,8 @@ Noise 21.8 to 34 nV/rtHz (tt)
    The frozen-quad estimate at 2 MHz is dominated by flicker noise of the short-channel error pair,
    the sense cascodes and the PMOS bleeds, whose noise reaches the IF directly when the quad is
    frozen. It rose from 21.8 to 34 nV/rtHz when the coupling capacitors went from 8 to 2 pF and the
-   bleeds to L = 0.13 um. The row stays pending.
+   bleeds to L = 0.13 um, and the 1 Mohm gate bias now adds about 5 nV/rtHz a side. The row stays
+   pending.
 
 IF buffer
 ---------

@@ -31,7 +31,7 @@ def read_raw(path):
 
 def device_of(name):
     body = name[len("onoise_"):]
-    return re.sub(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|thermal)$", "", body)
+    return re.sub(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|thermal|body|end)$", "", body)
 
 
 def main():
@@ -39,9 +39,9 @@ def main():
     parser.add_argument("folder", help="run folder holding noise_shares.raw and run.log")
     parser.add_argument("--top", type=int, default=15)
     options = parser.parse_args()
-    options.raw = f"{options.folder}/noise_shares.raw"
+    raw = f"{options.folder}/noise_shares.raw"
     try:
-        vectors = read_raw(options.raw)
+        vectors = read_raw(raw)
         with open(f"{options.folder}/run.log") as handle:
             found = re.findall(r"^frozen_gain_db\s*=\s*(\S+)", handle.read(), re.M)
         if not found:
@@ -63,7 +63,7 @@ def main():
                 parts[device] = parts.get(device, 0.0) + value ** 2
     shares = {device: totals.get(device, parts.get(device, 0.0)) for device in set(totals) | set(parts)}
     if not shares or "onoise_spectrum" not in vectors:
-        print(f"error: {options.raw} holds no noise shares", file=sys.stderr)
+        print(f"error: {raw} holds no noise shares", file=sys.stderr)
         return 1
 
     total = vectors["onoise_spectrum"] / gain * 1e9
@@ -71,7 +71,7 @@ def main():
     ranked = sorted(shares.items(), key=lambda item: -item[1])
     for device, power in ranked[: options.top]:
         print(f"  {device:55s} {math.sqrt(power) / gain * 1e9:6.2f} nV/rtHz  {100 * power / vectors['onoise_spectrum'] ** 2:5.1f} %")
-    resistors = [(device, power) for device, power in ranked if re.search(r"\.xr[^.]*$", device.split(".", 1)[-1]) or ".xr" in device]
+    resistors = [(device, power) for device, power in ranked if ".xr" in device]
     print("resistors:")
     for device, power in resistors:
         print(f"  {device:55s} {math.sqrt(power) / gain * 1e9:6.2f} nV/rtHz")
