@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Trim code and two-tone IM3 on transistors at one corner."""
+"""Trim code, conversion gain and two-tone IM3 of the whole circuit at one corner."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -13,99 +14,55 @@ import im3  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
 
-BLOCK_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+SEARCH_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 MID_CODE = 16
-TONE_V = 0.04
+TWO_TONE_V = 0.04
+GAIN_TONE_V = 0.01
 
-TRIM_SOURCES = "\n".join(
-    f"vt{bit} trim{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(5))
+# 60 ns of settling, then 100 ns holding whole periods of 10, 20, 30 and 40 MHz
+START = 60e-9
+WINDOW = 100e-9
 
-
-
-def tone_sources(second_ghz):
-    """Two tones of 40 mV peak differential, 2.45 GHz and the second, through 50 ohm a side."""
-    return f"""* tones at 2.45 and {second_ghz} GHz, 40 mV peak differential each, 50 ohm a side
-vsp1 sp1 rf_cm sin(0 20m 2.45g 0 0 0)
-vsp2 sp2 sp1 sin(0 20m {second_ghz}g 0 0 0)
-vsn1 sn1 rf_cm sin(0 -20m 2.45g 0 0 0)
-vsn2 sn2 sn1 sin(0 -20m {second_ghz}g 0 0 0)
-rsp sp2 rf_p 50
-rsn sn2 rf_n 50
-"""
-
-
-BLOCK_DECK = f"""gm_ff two-tone at rf with its real load
-.include {HEADER}
-.include {NETLIST}
-.param code=16
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-{TRIM_SOURCES}
-xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_trim ib_lo ib_if pre bias
-
-{tone_sources(2.50)}xgm vdd 0 rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre gm_ff
-
-* quad gates held at the CML high and low levels
-vmp out_p quad_p 0
-vmn out_n quad_n 0
-vlqp lo_q_p 0 {{vdd-0.02}}
-vlqn lo_q_n 0 {{vdd-0.42}}
-xquad ifx_p ifx_n lo_q_p lo_q_n quad_p quad_n 0 quad
-xif vdd 0 ifx_p ifx_n if_p if_n ib_if if_buf
-rload if_p if_n 10k
-cload if_p if_n 1p
+DECK = """akemix {title}
+.include {header}
+.include {netlist}
+.include {root}/circuit/akemix.sp
+.include {root}/bench/twotone.sp
 
 .control
-save i(vmp) i(vmn)
-foreach code {' '.join(map(str, BLOCK_CODES))}
+save v(if_p) v(if_n){saves}
+alterparam tone = {tone}
+alterparam pair = {pair}
+foreach code {codes}
   alterparam code = $code
   reset
-  tran 2p 40n 0 2p
-  let quad_rf = i(vmp) - i(vmn)
-  linearize quad_rf
-  wrdata block_$code quad_rf
+{probe}  tran 5p 160n 0 10p
+  let if_diff = v(if_p) - v(if_n)
+  wrdata {prefix}_$code if_diff
   destroy all
 end
 .endc
 .end
 """
 
-WHOLE_DECK = """akemix two-tone at code {code}
-.include {header}
-.include {netlist}
-.include {root}/circuit/akemix.sp
-.param code={code}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-{trims}
-
-{tones}
-* lo at 2.43 GHz, 300 mV peak differential, 25 ohm a side
-vlop losp lo_cm sin(0 150m 2.43g 0 0 0)
-vlon losn lo_cm sin(0 -150m 2.43g 0 0 0)
-rlop losp lo_p 25
-rlon losn lo_n 25
-
-xdut vdd 0 rf_p rf_n rf_cm lo_p lo_n lo_cm if_p if_n en trim0 trim1 trim2 trim3 trim4 akemix
-rload if_p if_n 10k
-cload if_p if_n 1p
-
-.control
-save v(if_p) v(if_n)
-tran 5p 160n 0 10p
-let if_diff = v(if_p) - v(if_n)
-wrdata whole_{code} if_diff
-.endc
-.end
+# At the operating point the lo sources sit at zero, so all four switches conduct as at the lo
+# crossing. The switch names are the schematic's, so the probe needs --schematic.
+PROBE = """  op
+  let iq_ua = 1e6 * (@n.xdut.xquad.xm1.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm2.nsg13_lv_nmos[ids])
+  let out_cross_v = v(xdut.out_p)
+  echo "probe $code $&iq_ua $&out_cross_v"
 """
+PROBE_SAVES = " v(xdut.out_p) @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xquad.xm2.nsg13_lv_nmos[ids]"
+PROBE_LINE = re.compile(r"^probe (\d+) (\S+) (\S+)$", re.M)
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error", re.I | re.M)
 
 
-def simulate(name, deck):
+def simulate(name, title, codes, tone, pair, probe=False):
+    deck = DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, tone=tone, pair=pair, codes=" ".join(map(str, codes)), prefix=name,
+                       probe=PROBE if probe else "", saves=PROBE_SAVES if probe else "")
     path = FOLDER / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=FOLDER, capture_output=True, text=True)
@@ -114,47 +71,62 @@ def simulate(name, deck):
     if done.returncode != 0 or problem:
         reason = problem.group(0).strip() if problem else f"exit {done.returncode}"
         sys.exit(f"error: simulation {name} failed ({reason}); see {name}.log")
+    if not probe:
+        return {}
+    found = {int(code): (float(current), float(level)) for code, current, level in PROBE_LINE.findall(done.stdout)}
+    if sorted(found) != sorted(codes):
+        sys.exit(f"error: {name}.log holds the operating point of codes {sorted(found)}, not {sorted(codes)}")
+    return found
 
 
-def block_im3(code):
-    # tones at 2.45 and 2.50 GHz, products at 2.40 and 2.55 GHz, 20 ns window after 20 ns
-    path = FOLDER / f"block_{code}"
+def measure(name, code, tones):
     try:
-        results = im3.measure(path, 20e-9, 20e-9, [2.45e9, 2.50e9])
+        return im3.measure(FOLDER / f"{name}_{code}", START, WINDOW, tones)
     except im3.MeasurementError as error:
-        sys.exit(f"error: block run at code {code}: {error}")
-    return results["im3_dbc"]
+        sys.exit(f"error: {name} at code {code}: {error}")
 
 
-def whole_run(code):
-    deck = WHOLE_DECK.format(code=code, header=HEADER, netlist=NETLIST, root=ROOT, trims=TRIM_SOURCES,
-                             tones=tone_sources(2.46))
-    simulate(f"whole_{code}", deck)
-    try:
-        results = im3.measure(FOLDER / f"whole_{code}", 60e-9, 100e-9, [20e6, 30e6])
-    except im3.MeasurementError as error:
-        sys.exit(f"error: whole run at code {code}: {error}")
-    gain = im3.decibels(min(results["tone_low_v"], results["tone_high_v"]) / TONE_V)
-    return results["im3_dbc"], gain
+def two_tone_gain(result):
+    return im3.decibels(min(result["tone_low_v"], result["tone_high_v"]) / TWO_TONE_V)
 
 
 def main():
-    # the code comes from a block run until the model and its trim procedure exist
-    simulate("block", BLOCK_DECK)
-    sweep = {code: block_im3(code) for code in BLOCK_CODES}
-    print("block run, rf IM3 against code (schematic, frozen quad):")
-    for code, level in sweep.items():
-        print(f"  code {code:2d}  {level:7.2f} dBc")
-    code = min(sweep, key=sweep.get)
-    print(f"code taken from the block run, not from the model: {code}")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help="also the 10 mV gain at every searched code")
+    parser.add_argument("--probe", action="store_true", help="quad current and out level at the lo crossing (schematic only)")
+    options = parser.parse_args()
 
-    im3_dbc, gain_db = whole_run(code)
+    # the code is the whole chain's IM3 minimum until the model and its trim procedure exist
+    simulate("search", "two-tone search over the trim code", SEARCH_CODES, TWO_TONE_V, 1)
+    search = {code: measure("search", code, [20e6, 30e6]) for code in SEARCH_CODES}
+    code = min(search, key=lambda key: search[key]["im3_dbc"])
+
+    gain_codes = SEARCH_CODES if options.sweep else [code]
+    probes = simulate("gain", "conversion gain", gain_codes, GAIN_TONE_V, 0, options.probe)
+    gains = {each: im3.decibels(measure("gain", each, [20e6])["tone_low_v"] / GAIN_TONE_V) for each in gain_codes}
+
+    print(f"whole chain against code at {CORNER} (schematic; IM3 and G40 at two {TWO_TONE_V * 1e3:.0f} mV tones, "
+          f"G10 at one {GAIN_TONE_V * 1e3:.0f} mV tone)")
+    print("  code   IM3 dBc   G40 dB   IM3-2G40 dBc   G10 dB   I_q uA a side   out V at crossing")
+    for each, result in search.items():
+        gain_10 = f"{gains[each]:6.2f}" if each in gains else "     -"
+        current, level = (f"{probes[each][0]:8.1f}", f"{probes[each][1]:8.3f}") if each in probes else ("       -", "       -")
+        print(f"  {each:4d}  {result['im3_dbc']:8.2f}  {two_tone_gain(result):7.2f}  "
+              f"{result['im3_dbc'] - 2 * two_tone_gain(result):13.2f}  {gain_10}  {current:>14s}  {level:>18s}")
+    print(f"code taken from the whole-chain search, not from the model: {code}")
+
+    # the design figure IM3 - 2G takes the gain at the two-tone level
+    im3_dbc = search[code]["im3_dbc"]
     print(f"code = {code}")
+    print(f"gain_db = {gains[code]:.3f}")
     print(f"im3_dbc = {im3_dbc:.3f}")
-    print(f"gain_db = {gain_db:.3f}")
+    print(f"im3_2g_dbc = {im3_dbc - 2 * two_tone_gain(search[code]):.3f}")
+    if code in probes:
+        print(f"iq_ua = {probes[code][0]:.2f}")
+        print(f"out_cross_v = {probes[code][1]:.4f}")
 
     if CORNER == "tt":
-        im3_mid, _ = whole_run(MID_CODE) if code != MID_CODE else (im3_dbc, gain_db)
+        im3_mid = search[MID_CODE]["im3_dbc"]
         print(f"im3_mid_dbc = {im3_mid:.3f}")
         print(f"im3_gain_db = {im3_mid - im3_dbc:.3f}")
 

@@ -3,44 +3,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy
 import pytest
 
 TOOL = Path(__file__).resolve().parent.parent / "tools" / "im3.py"
+CASES = Path(__file__).resolve().parent / "cases" / "im3"
 
+# the waveforms come from tests/cases/make_two_tone.py
 START = 60e-9
 WINDOW = 100e-9
-STOP = 160e-9
 
 
-def two_tone(time, tone_v=0.1, low_dbc=-40.0, high_dbc=-40.0, offset_v=0.4):
-    """Tones at 20 and 30 MHz of tone_v peak, products at 10 and 40 MHz at the given levels."""
-    levels = [(20e6, tone_v, 0.3), (30e6, tone_v, 1.1),
-              (10e6, tone_v * 10 ** (low_dbc / 20), 2.0), (40e6, tone_v * 10 ** (high_dbc / 20), -0.7)]
-    value = numpy.full_like(time, offset_v)
-    for frequency, amplitude, phase in levels:
-        value += amplitude * numpy.cos(2 * numpy.pi * frequency * time + phase)
-    return value
-
-
-def uniform_time(stop=STOP, step=0.05e-9):
-    return numpy.arange(0, stop + step / 2, step)
-
-
-def ragged_time(stop=STOP, seed=7):
-    # steps between 0.01 and 0.1 ns as ngspice takes them, with a repeated breakpoint
-    random = numpy.random.default_rng(seed)
-    steps = random.uniform(0.01e-9, 0.1e-9, int(stop / 0.01e-9))
-    time = numpy.concatenate([[0.0], numpy.cumsum(steps)])
-    time = time[time < stop]
-    time = numpy.append(time, stop)
-    return numpy.insert(time, len(time) // 2, time[len(time) // 2])
-
-
-def write_wrdata(path, time, value):
-    with open(path, "w") as handle:
-        for moment, level in zip(time, value):
-            handle.write(f" {moment:.12e}  {level:.12e} \n")
+def case(name):
+    path = CASES / name
+    assert path.exists(), f"{path} is missing; tests/cases/make_two_tone.py writes it"
     return path
 
 
@@ -54,9 +29,8 @@ def run_tool(*arguments):
 
 
 @pytest.fixture
-def nominal(tmp_path):
-    time = uniform_time()
-    return write_wrdata(tmp_path / "nominal.txt", time, two_tone(time))
+def nominal():
+    return case("nominal.txt")
 
 
 # known levels
@@ -71,9 +45,8 @@ def test_known_im3(nominal):
     assert figures["tone_high_v"] == pytest.approx(0.1, rel=0.01)
 
 
-def test_lower_level_is_resolved(tmp_path):
-    time = uniform_time()
-    path = write_wrdata(tmp_path / "clean.txt", time, two_tone(time, tone_v=0.05, low_dbc=-72, high_dbc=-75))
+def test_lower_level_is_resolved():
+    path = case("clean.txt")
     done, figures = run_tool(path, "--start", START, "--window", WINDOW, "--tones", "20e6,30e6")
     assert done.returncode == 0, done.stderr
     assert figures["im3_low_dbc"] == pytest.approx(-72.0, abs=0.3)
@@ -90,11 +63,10 @@ def test_swapped_tones_agree(nominal):
 
 # the worse product is reported
 
-@pytest.mark.parametrize("low_dbc, high_dbc", [(-50.0, -40.0), (-40.0, -50.0)])
+@pytest.mark.parametrize("name, low_dbc, high_dbc", [("high_worse.txt", -50.0, -40.0), ("low_worse.txt", -40.0, -50.0)])
 @pytest.mark.parametrize("tones", ["20e6,30e6", "30e6,20e6"])
-def test_worse_product_is_taken(tmp_path, low_dbc, high_dbc, tones):
-    time = uniform_time()
-    path = write_wrdata(tmp_path / "unequal.txt", time, two_tone(time, low_dbc=low_dbc, high_dbc=high_dbc))
+def test_worse_product_is_taken(name, low_dbc, high_dbc, tones):
+    path = case(name)
     done, figures = run_tool(path, "--start", START, "--tones", tones)
     assert done.returncode == 0, done.stderr
     assert figures["im3_low_dbc"] == pytest.approx(low_dbc, abs=0.2)
@@ -104,10 +76,8 @@ def test_worse_product_is_taken(tmp_path, low_dbc, high_dbc, tones):
 
 # ngspice time steps
 
-def test_ragged_time_steps(tmp_path):
-    time = ragged_time()
-    assert numpy.ptp(numpy.diff(time)) > 0.05e-9
-    path = write_wrdata(tmp_path / "ragged.txt", time, two_tone(time, low_dbc=-60, high_dbc=-55))
+def test_ragged_time_steps():
+    path = case("ragged.txt")
     done, figures = run_tool(path, "--start", START)
     assert done.returncode == 0, done.stderr
     assert figures["im3_low_dbc"] == pytest.approx(-60.0, abs=0.3)
@@ -143,17 +113,14 @@ def test_zero_reference_fails(nominal):
     assert "reference" in done.stderr
 
 
-def test_truncated_waveform(tmp_path):
-    time = uniform_time(stop=150e-9)
-    path = write_wrdata(tmp_path / "truncated.txt", time, two_tone(time))
+def test_truncated_waveform():
+    path = case("truncated.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "does not cover the window")
 
 
-def test_late_start(tmp_path):
-    time = uniform_time()
-    time = time[time > 70e-9]
-    path = write_wrdata(tmp_path / "late.txt", time, two_tone(time))
+def test_late_start():
+    path = case("late.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "does not cover the window")
 
@@ -163,43 +130,32 @@ def test_missing_waveform(tmp_path):
     expect_failure(done, "cannot read the waveform")
 
 
-def test_garbled_line(tmp_path):
-    time = uniform_time()
-    path = write_wrdata(tmp_path / "garbled.txt", time, two_tone(time))
-    lines = path.read_text().splitlines()
-    lines[1000] = "  1.0e-07  0.41x3"
-    path.write_text("\n".join(lines) + "\n")
+def test_garbled_line():
+    path = case("garbled.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "line 1001")
 
 
-def test_missing_column(tmp_path):
-    path = tmp_path / "column.txt"
-    path.write_text(" 0.0e+00  0.4\n 1.0e-10\n")
+def test_missing_column():
+    path = case("column.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "line 2")
 
 
-def test_nan_value(tmp_path):
-    time = uniform_time()
-    value = two_tone(time)
-    value[2000] = math.nan
-    path = write_wrdata(tmp_path / "nan.txt", time, value)
+def test_nan_value():
+    path = case("nan.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "not a finite number")
 
 
-def test_empty_waveform(tmp_path):
-    path = tmp_path / "empty.txt"
-    path.write_text("")
+def test_empty_waveform():
+    path = case("empty.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "holds no waveform")
 
 
-def test_time_running_backwards(tmp_path):
-    time = uniform_time()
-    time[500], time[501] = time[501], time[500]
-    path = write_wrdata(tmp_path / "backwards.txt", time, two_tone(time))
+def test_time_running_backwards():
+    path = case("backwards.txt")
     done, _ = run_tool(path, "--start", START)
     expect_failure(done, "time runs backwards")
 
@@ -217,3 +173,20 @@ def test_tones_that_do_not_fit(nominal, tones, words):
 def test_three_tones_refused(nominal):
     done, _ = run_tool(nominal, "--start", START, "--tones", "10e6,20e6,30e6")
     expect_failure(done, "one or two frequencies")
+
+
+# the mixer bench reads one run in two windows
+
+def test_mixer_windows_with_prefix():
+    path = case("mixer.txt")
+    done, gain = run_tool(path, "--start", 300e-9, "--tones", "20e6", "--reference", 0.01)
+    assert done.returncode == 0, done.stderr
+    assert gain["gain_db"] == pytest.approx(20 * math.log10(2.6), abs=0.05)
+    done, pair = run_tool(path, "--start", 460e-9, "--tones", "20e6,30e6", "--prefix", "two_tone_")
+    assert done.returncode == 0, done.stderr
+    assert set(pair) == {"two_tone_im3_dbc", "two_tone_tone_low_v", "two_tone_tone_high_v",
+                         "two_tone_im3_low_dbc", "two_tone_im3_high_dbc"}
+    assert pair["two_tone_im3_low_dbc"] == pytest.approx(-45.0, abs=0.2)
+    assert pair["two_tone_im3_high_dbc"] == pytest.approx(-50.0, abs=0.2)
+    assert pair["two_tone_im3_dbc"] == pytest.approx(-45.0, abs=0.2)
+

@@ -147,6 +147,7 @@ def main(arguments=None):
     parser.add_argument("--window", type=float, default=100e-9, help="window length in s (default 100e-9)")
     parser.add_argument("--tones", type=frequency_list, default=[20e6, 30e6], help="tone frequencies in Hz (default 20e6,30e6)")
     parser.add_argument("--reference", type=float, help="input tone amplitude in V; adds gain_db of the lower tone")
+    parser.add_argument("--prefix", default="", help="put before every printed name, for a second window of one run")
     options = parser.parse_args(arguments)
 
     if not (options.window > 0 and math.isfinite(options.window) and math.isfinite(options.start)):
@@ -158,7 +159,7 @@ def main(arguments=None):
         return 1
 
     for name, number in results.items():
-        print(f"{name} = {number:.6g}")
+        print(f"{options.prefix}{name} = {number:.6g}")
     return 0
 
 
