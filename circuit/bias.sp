@@ -19,14 +19,14 @@ xmt4n trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm1 nlow nbias vss vss sg13_lv_nmos w=10u l=2u ng=10
 xm1c nbias ncas nlow vss sg13_lv_nmos w=20u l=0.5u ng=10
 xm2 pbias nbias degen vss sg13_lv_nmos w=40u l=2u ng=40
-xm3 lift pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
+xm3 nbias pbias vdd vdd sg13_lv_pmos w=19.7u l=1u ng=10
 xm4 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 * rsil's +3100 ppm/K offsets the thermal voltage, so the current holds over temperature
 xrdegen degen vss vss rsil w=0.5u l=364u
 
-* level shift, so that xm3 sees about the v_sd of xm4 and the nmos and pmos
-* mirrors start from the same current
-xmlift lift lift nbias vss sg13_lv_nmos w=20u l=0.3u ng=4
+* xm3 drains straight into nbias. A level-shift diode there left xm3 near its saturation
+* edge at ss_cold and the nmos outputs 5 % low. xm3 is 1.5 % narrower than xm4 because it
+* sees the larger v_sd at every corner.
 
 * nmos cascode bias
 * the unit mirrors lose about 7 % per 100 mV of v_ds in weak inversion, so every nmos
@@ -46,14 +46,24 @@ xmkicksense kick nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
 xmkickoff kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmkick pbias kick nbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* core sense for ready
+* coreoff is high while disabled and falls once the core conducts. kick is held low while
+* disabled, so ready pulsed at the enable edge when it sat in the ready gate. The 2 pF makes
+* ready wait out the start-up overshoot of the core, during which low rises for tens of ns.
+xmcoreup coreoff vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+xmcoresense coreoff nbias vss vss sg13_lv_nmos w=1u l=2u ng=1
+xccoreoff coreoff vss cap_cmim w=36u l=36u
+
 * supply detector
-* low stays high until the stack of a pmos and an nmos diode draws more than a
-* quarter of one reference unit, near 0.87 v at tt and below 1 v at every corner
+* low is set while disabled and stays high until the stack of a pmos and an nmos diode
+* draws more than a quarter of one reference unit, near 0.87 v at tt and below 1 v at every
+* corner
 xmstackon stacktop enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmstackp stack stack stacktop vdd sg13_lv_pmos w=0.5u l=2u ng=1
 xmstackn stack stack vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xmlowup low pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmlowpull low stack vss vss sg13_lv_nmos w=1u l=1u ng=1
+xmlowset low en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * supply slew detector
 * A supply still rising by more than about 25 mV/us holds the timer in reset, so that pre covers
@@ -61,14 +71,14 @@ xmlowpull low stack vss vss sg13_lv_nmos w=1u l=1u ng=1
 xcslew vdd slew cap_cmim w=36u l=36u
 xrslew slew vss vss rhigh w=0.5u l=3400u
 
-* ready = not (enb or kick or low or slew)
+* ready = not (enb or coreoff or low or slew)
 xmrdp1 ready1 enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xmrdp2 ready2 kick ready1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmrdp2 ready2 coreoff ready1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmrdp3 ready3 low ready2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmrdp4 ready slew ready3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmrdn4 ready slew vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmrdn1 ready enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmrdn2 ready kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmrdn2 ready coreoff vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmrdn3 ready low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmrstp rst ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmrstn rst ready vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -95,8 +105,9 @@ xmbleed bleedlow nbias vss vss sg13_lv_nmos w=10u l=2u ng=10
 xmbleedc ibp_bleed ncas bleedlow vss sg13_lv_nmos w=20u l=0.5u ng=10
 
 * trim dac, pmos side
+* 24 fixed units and a one-unit lsb, so the output is 80 uA (0.6 + code/40)
 * the bits switch the unit gates, not the drains, to keep the output headroom
-xmerr ib_err pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+xmerr ib_err pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=24
 xmgp0n gp0 trim0 pbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgp0p gp0 trimb0 pbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmgp0off gp0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -118,9 +129,9 @@ xmgp4p gp4 trimb4 pbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmgp4off gp4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmerr4 ib_err gp4 vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 
-* trim dac, nmos side
-xmtrim trimlow nbias vss vss sg13_lv_nmos w=8u l=2u ng=8
-xmtrimc ibp_trim ncas trimlow vss sg13_lv_nmos w=16u l=0.5u ng=8
+* trim dac, nmos side, with the same unit counts
+xmtrim trimlow nbias vss vss sg13_lv_nmos w=24u l=2u ng=24
+xmtrimc ibp_trim ncas trimlow vss sg13_lv_nmos w=48u l=0.5u ng=24
 xmgn0 gn0 trim0 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn0off gn0 trimb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim0 trimlow0 gn0 vss vss sg13_lv_nmos w=1u l=2u ng=1

@@ -13,16 +13,21 @@ xm2 out_n rf_n b vss sg13_lv_nmos w=16u l=0.13u ng=8
 xm1s c rf_p a vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm2s d rf_n b vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* degeneration, about 450 ohm
-xrdeg a b vss rppd w=2u l=3.45u
+* degeneration, about 480 ohm at tt, half of it rhigh
+* The correction stops short of its null, so the transconductance follows only about R^-0.4
+* while the rppd loads follow R. All rppd, the gain rose 0.6 dB at ss_cold and fell 0.5 dB at
+* ff_hot. rhigh moves by +41 % at ss_cold and -31 % at ff_hot, which cancels that.
+xrdega a dega vss rppd w=2u l=0.66u
+xrdegh dega degb vss rhigh w=4u l=0.58u
+xrdegb degb b vss rppd w=2u l=0.66u
 
 * sense cascodes, finger sized so that v_c - v_d follows -e
 xm3s vdd vdd c vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm4s vdd vdd d vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* error pair reference, 48 uA at code 16
+* error pair reference, 80 uA at code 16
 * the 1 pF takes the charge that the pre switches throw when they open
-xm5r ib_err ib_err vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xm5r ib_err ib_err vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xcerr ib_err vss cap_cmim w=26u l=26u
 
 * coupling to the error pair, bottom plate at the gate
@@ -46,21 +51,21 @@ xms6 g6 pre ib_err vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmsp5 g5 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmsp6 g6 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* pseudo-differential error pair, seven reference units each, drains crosswise
+* pseudo-differential error pair, 4.2 reference units each, drains crosswise
 xm5 out_n g5 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=8
 xm6 out_p g6 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=8
 
 * bleed reference diodes
 xmpb ibp_bleed ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmpt ibp_trim ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
+xmpt ibp_trim ibp_trim vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=3
 
-* fixed bleed, 9 units, leaves about 0.1 mA for the quad
-xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=10
-xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=10
+* fixed bleed, sets the quad current to about 0.1 mA at code 16
+xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=14.1u l=0.13u ng=24
+xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=14.1u l=0.13u ng=24
 
-* code bleed, equal to one error device, so the quad current does not move with the code
-xm9t out_p ibp_trim vdd vdd sg13_lv_pmos w=9.8u l=0.13u ng=14
-xm10t out_n ibp_trim vdd vdd sg13_lv_pmos w=9.8u l=0.13u ng=14
+* code bleed, about a sixth of the error device, so each code step moves the quad current
+xm9t out_p ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
+xm10t out_n ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
 
 * rf_cm replica at the pair's current density
 xmpr rf_cm ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

@@ -149,7 +149,7 @@ echo "trim_mismatch_pct = $&worst_pct"
 echo "dac_monotonic = $&monotonic"
 
 * enable step and 1 us ramp
-save i(v.xstep.vgm) i(v.xstep.vlo) i(v.xstep.vif) i(v.xstep.verr) i(v.xstep.vbleed) i(v.xstep.vtrim) i(v.xstep.vblock) v(pre_step)
+save i(v.xstep.vgm) i(v.xstep.vlo) i(v.xstep.vif) i(v.xstep.verr) i(v.xstep.vbleed) i(v.xstep.vtrim) i(v.xstep.vblock) v(pre_step) v(xstep.xdut.ready)
 save i(v.xr1u.vgm) i(v.xr1u.vlo) i(v.xr1u.vif) i(v.xr1u.verr) i(v.xr1u.vbleed) i(v.xr1u.vtrim) v(pre_r1u)
 tran 0.2n 4u 0 1n
 let n = length(time) - 1
@@ -171,6 +171,17 @@ let idd_bias_ua = (xb[n] - i(v.xstep.vgm)[n] - i(v.xstep.vlo)[n] - i(v.xstep.vif
 let idd_total_ua = xb[n]*1e6
 echo "settle_ns = $&settle_ns"
 echo "pre_ns = $&pre_ns"
+
+* ready must rise exactly once after enable
+let rdy = v(xstep.xdut.ready) gt 0.5*vs
+let later = rdy[1,n]
+let earlier = rdy[0,n-1]
+let rising = (later - earlier) gt 0.5
+let ready_rises = mean(rising)*length(rising)
+let falling = (earlier - later) gt 0.5
+let ready_falls = mean(falling)*length(falling)
+echo "ready_rises = $&ready_rises"
+echo "ready_falls = $&ready_falls"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "idd_total_ua = $&idd_total_ua"
 
