@@ -105,9 +105,9 @@ xmbleed bleedlow nbias vss vss sg13_lv_nmos w=10u l=2u ng=10
 xmbleedc ibp_bleed ncas bleedlow vss sg13_lv_nmos w=20u l=0.5u ng=10
 
 * trim dac, pmos side
-* 24 fixed units and a one-unit lsb, so the output is 80 uA (0.6 + code/40)
+* 8 fixed units and a one-unit lsb, so the output is 48 uA (1 + (code - 16)/24) at code 16
 * the bits switch the unit gates, not the drains, to keep the output headroom
-xmerr ib_err pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=24
+xmerr ib_err pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 xmgp0n gp0 trim0 pbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgp0p gp0 trimb0 pbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmgp0off gp0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -130,8 +130,8 @@ xmgp4off gp4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmerr4 ib_err gp4 vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 
 * trim dac, nmos side, with the same unit counts
-xmtrim trimlow nbias vss vss sg13_lv_nmos w=24u l=2u ng=24
-xmtrimc ibp_trim ncas trimlow vss sg13_lv_nmos w=48u l=0.5u ng=24
+xmtrim trimlow nbias vss vss sg13_lv_nmos w=8u l=2u ng=8
+xmtrimc ibp_trim ncas trimlow vss sg13_lv_nmos w=16u l=0.5u ng=8
 xmgn0 gn0 trim0 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn0off gn0 trimb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim0 trimlow0 gn0 vss vss sg13_lv_nmos w=1u l=2u ng=1

@@ -1,33 +1,24 @@
 .subckt gm_ff vdd vss rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre
 
-* tail reference, 20 uA a unit
-xmtd ib_gm ib_gm vss vss sg13_lv_nmos w=1u l=0.3u ng=1
-
-* tails, 25 units each; they sit at about 0.2 V of v_ds, so each carries about 0.45 mA
-xm7 a ib_gm vss vss sg13_lv_nmos w=25u l=0.3u ng=10
-xm8 b ib_gm vss vss sg13_lv_nmos w=25u l=0.3u ng=10
+* degeneration, 100 ohm a side to vss, 200 ohm between a and b
+* Resistors in place of tails keep a and b near 0.1 V without a saturation voltage, which the
+* out node needs at the lo crossing at ss_cold.
+xrsa a vss vss rppd w=10u l=3.58u
+xrsb b vss vss rppd w=10u l=3.58u
 
 * main pair and sense fingers at 20 uA/um, n = 2
-xm1 out_p rf_p a vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm2 out_n rf_n b vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm1s c rf_p a vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm2s d rf_n b vss sg13_lv_nmos w=8u l=0.13u ng=4
-
-* degeneration, about 480 ohm at tt, half of it rhigh
-* The correction stops short of its null, so the transconductance follows only about R^-0.4
-* while the rppd loads follow R. All rppd, the gain rose 0.6 dB at ss_cold and fell 0.5 dB at
-* ff_hot. rhigh moves by +41 % at ss_cold and -31 % at ff_hot, which cancels that.
-xrdega a dega vss rppd w=2u l=0.66u
-xrdegh dega degb vss rhigh w=4u l=0.58u
-xrdegb degb b vss rppd w=2u l=0.66u
+xm1 out_p rf_p a vss sg13_lv_nmos w=38.4u l=0.13u ng=20
+xm2 out_n rf_n b vss sg13_lv_nmos w=38.4u l=0.13u ng=20
+xm1s c rf_p a vss sg13_lv_nmos w=19.2u l=0.13u ng=10
+xm2s d rf_n b vss sg13_lv_nmos w=19.2u l=0.13u ng=10
 
 * sense cascodes, finger sized so that v_c - v_d follows -e
-xm3s vdd vdd c vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4s vdd vdd d vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm3s vdd vdd c vss sg13_lv_nmos w=19.2u l=0.13u ng=10
+xm4s vdd vdd d vss sg13_lv_nmos w=19.2u l=0.13u ng=10
 
-* error pair reference, 80 uA at code 16
+* error pair reference, 48 uA at code 16
 * the 1 pF takes the charge that the pre switches throw when they open
-xm5r ib_err ib_err vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xm5r ib_err ib_err vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xcerr ib_err vss cap_cmim w=26u l=26u
 
 * coupling to the error pair, bottom plate at the gate
@@ -51,25 +42,42 @@ xms6 g6 pre ib_err vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmsp5 g5 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmsp6 g6 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* pseudo-differential error pair, 4.2 reference units each, drains crosswise
-xm5 out_n g5 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=8
-xm6 out_p g6 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=8
+* pseudo-differential error pair, 16.8 reference units each, drains crosswise
+xm5 out_n g5 vss vss sg13_lv_nmos w=20.16u l=0.13u ng=20
+xm6 out_p g6 vss vss sg13_lv_nmos w=20.16u l=0.13u ng=20
 
-* bleed reference diodes
-xmpb ibp_bleed ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmpt ibp_trim ibp_trim vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=3
+* bleed references, degenerated like the bleeds
+xmpb ibp_bleed gb sb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xrpb vdd sb vss rppd w=1u l=48.97u
+xmpt ibp_trim gt st vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
+xrpt vdd st vss rppd w=2u l=40.12u
 
-* fixed bleed, sets the quad current to about 0.1 mA at code 16
-xm9 out_p ibp_bleed vdd vdd sg13_lv_pmos w=14.1u l=0.13u ng=24
-xm10 out_n ibp_bleed vdd vdd sg13_lv_pmos w=14.1u l=0.13u ng=24
+* gate followers
+* The degenerated references put their gates near 0.2 V, below what the dac's cascoded nmos
+* outputs need, so the drains sit one follower v_gs higher, about 0.55 V.
+xmfb vdd ibp_bleed gb vss sg13_lv_nmos w=4u l=0.3u ng=2
+xrfb gb vss vss rhigh w=0.5u l=15u
+xmft vdd ibp_trim gt vss sg13_lv_nmos w=4u l=0.3u ng=2
+xrft gt vss vss rhigh w=0.5u l=15u
 
-* code bleed, about a sixth of the error device, so each code step moves the quad current
-xm9t out_p ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
-xm10t out_n ibp_trim vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
+* fixed bleed, leaves about 0.27 mA for the quad at code 16 at tt
+* about 0.25 V across each source resistor cuts the bleeds' noise
+xm9 out_p gb s9 vdd sg13_lv_pmos w=22.05u l=0.13u ng=42
+xm10 out_n gb s10 vdd sg13_lv_pmos w=22.05u l=0.13u ng=42
+xrs9 vdd s9 vss rppd w=4.1u l=4.7u
+xrs10 vdd s10 vss rppd w=4.1u l=4.7u
 
-* rf_cm replica at the pair's current density
-xmpr rf_cm ibp_bleed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm1r rf_cm rf_cm ar vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrr ar vss vss rppd w=0.5u l=21u
+* code bleed, 0.4 of an error device
+* The rest of each code step reaches the quad, which is what lets the trim find the chain's
+* IM3 minimum between the quad's depth and the switches' v_ds.
+xm9t out_p gt s9t vdd sg13_lv_pmos w=9.408u l=0.13u ng=14
+xm10t out_n gt s10t vdd sg13_lv_pmos w=9.408u l=0.13u ng=14
+xrs9t vdd s9t vss rppd w=1.92u l=4.95u
+xrs10t vdd s10t vss rppd w=1.92u l=4.95u
+
+* rf_cm replica at the pair's current density, fed by ib_gm
+xm1r ib_gm ib_gm ar vss sg13_lv_nmos w=1.12u l=0.13u ng=1
+xrr ar vss vss rppd w=1u l=19.66u
+xrcm ib_gm rf_cm vss rppd w=1u l=4u
 xccm rf_cm vss cap_cmim w=20u l=20u
 .ends gm_ff

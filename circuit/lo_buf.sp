@@ -7,8 +7,13 @@ xm5 tail ib_lo vss vss sg13_lv_nmos w=84u l=0.5u ng=42     ; x42, 840 ua
 * cml pair
 xm1 lo_q_n lo_p tail vss sg13_lv_nmos w=16u l=0.13u ng=8   ; fully steers with 300 mv peak in
 xm2 lo_q_p lo_n tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xr1 vdd lo_q_p vss rppd w=2u l=5u                           ; about 0.7 kohm, 0.5 v swing with the quad at 840 ua
-xr2 vdd lo_q_n vss rppd w=2u l=5u
+xr1 lotop lo_q_p vss rppd w=2u l=5u                           ; about 0.7 kohm, 0.5 v swing with the quad at 840 ua
+xr2 lotop lo_q_n vss rppd w=2u l=5u
+
+* common load resistor, 71 ohm
+* It lowers both lo levels by about 60 mV, so the out node follows and the switches and bleeds keep
+* the room that the source resistors freed at the bottom of the stack.
+xrc vdd lotop vss rppd w=8u l=1.92u
 
 * input common mode replica
 xm6 pbias ib_lo vss vss sg13_lv_nmos w=2u l=0.5u ng=1
