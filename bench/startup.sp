@@ -22,8 +22,8 @@ cload if_p if_n 1p
 
 .control
 * user-side diodes of ib_gm, ib_err, ibp_bleed, ibp_trim, ib_lo and ib_if, then the
-* gm_ff tails, error pair and bleeds, the lo tail and the if follower sinks
-set devices = ( n.xdut.xgm.xmtd.nsg13_lv_nmos n.xdut.xgm.xm5r.nsg13_lv_nmos n.xdut.xgm.xmpb.nsg13_lv_pmos n.xdut.xgm.xmpt.nsg13_lv_pmos n.xdut.xlo.xm0.nsg13_lv_nmos n.xdut.xif.xmref.nsg13_lv_nmos n.xdut.xgm.xm7.nsg13_lv_nmos n.xdut.xgm.xm8.nsg13_lv_nmos n.xdut.xgm.xm5.nsg13_lv_nmos n.xdut.xgm.xm6.nsg13_lv_nmos n.xdut.xgm.xm9.nsg13_lv_pmos n.xdut.xgm.xm9t.nsg13_lv_pmos n.xdut.xlo.xm5.nsg13_lv_nmos n.xdut.xif.xmkp.nsg13_lv_nmos n.xdut.xif.xmkn.nsg13_lv_nmos )
+* gm_ff pair, error pair and bleeds, the lo tail and the if follower sinks
+set devices = ( n.xdut.xgm.xm1r.nsg13_lv_nmos n.xdut.xgm.xm5r.nsg13_lv_nmos n.xdut.xgm.xmpb.nsg13_lv_pmos n.xdut.xgm.xmpt.nsg13_lv_pmos n.xdut.xlo.xm0.nsg13_lv_nmos n.xdut.xif.xmref.nsg13_lv_nmos n.xdut.xgm.xm1.nsg13_lv_nmos n.xdut.xgm.xm2.nsg13_lv_nmos n.xdut.xgm.xm5.nsg13_lv_nmos n.xdut.xgm.xm6.nsg13_lv_nmos n.xdut.xgm.xm9.nsg13_lv_pmos n.xdut.xgm.xm9t.nsg13_lv_pmos n.xdut.xlo.xm5.nsg13_lv_nmos n.xdut.xif.xmkp.nsg13_lv_nmos n.xdut.xif.xmkn.nsg13_lv_nmos )
 save v(vdd) v(xdut.pre)
 foreach d $devices
   save @{$d}[ids]

@@ -142,3 +142,81 @@ Cases from a second review
        slew detector sees the supply rising faster than about 25 mV/us, and ramps of 1 us, 20 us
        and 1 ms are run.
      - startup (ramp_settle_ns, the worst of the three ramps)
+
+Review of the first cut on transistors
+--------------------------------------
+
+The first cut was run again on the whole circuit at several codes and corners, with two-tone
+waveforms, operating points over the lo cycle and .noise at the lo's sidebands, and the revised plan
+was read once more. The gain row is now taken at the trimmed code, which is stricter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 13
+     - The trim does no work: IM3 - 2G stays within -61.2 to -62.4 dBc over every code at tt, and the
+       block run picked code 0.
+     - Blocks the trim rows
+     - The code bleed carries 0.4 of an error device's current, so the code moves the quad's current,
+       and IM3 against code is V-shaped between the quad's depth and the switches' V_DS. The code is
+       searched on the whole chain.
+     - twotone at every corner; ``make sweep`` (runs/code_sweep.txt)
+   * - 14
+     - Gain and IM3 were met at different codes.
+     - Blocks conv_gain or im3_trimmed
+     - twotone takes the 10 mV gain at the code of its IM3 minimum.
+     - twotone (conv_gain, im3_trimmed)
+   * - 15
+     - The quad limits the chain, so IM3 tracks the gain.
+     - Leaves no margin
+     - Resistor degeneration in place of the tails, lower lo levels, 20 um switches and rsil loads
+       bring IM3 - 2G at the trimmed code near -64 dBc on the schematic.
+     - twotone prints im3_2g_dbc at every corner
+   * - 16
+     - The noise bench counted the transconductor's 2 MHz flicker noise and divided by the frozen gain.
+     - Blocks noise
+     - Split at the quad: devices ahead of it at the lo's sidebands, folded by pi^2/8, devices after it
+       at 2 MHz over the conversion-gain estimate. The transconductor is 2.4 times larger with
+       source-degenerated bleeds.
+     - noise at every corner, with each device's share
+   * - 17
+     - At ss_cold the tails and M1 had 0.11 and 0.16 V of V_DS at the lo crossing.
+     - Loses margin at ss_cold
+     - The tails are replaced by 100 ohm rppd a side and the lo levels are 60 mV lower.
+     - ``make headroom`` (runs/headroom.txt)
+   * - 18
+     - make mixer took 7.7 minutes and ended in an error.
+     - First use fails
+     - make mixer runs only the mixer bench at code 16, with gain and IM3 from one run.
+     - ``make mixer``
+   * - 19
+     - The two DAC outputs differed by 4.7% at ss_cold, and ready glitched at the enable edge.
+     - The quad current drifts with the code; a false start is possible
+     - The level-shift diode is removed and ready waits for the core through coreoff.
+     - bias block bench (ready_rises, DAC mismatch); startup
+   * - 20
+     - Lighter degeneration cannot make IM3 against code V-shaped.
+     - Would spend the trim attempts on a dead end
+     - Not taken. The trim works through the quad's current.
+     - runs/code_sweep.txt
+   * - 21
+     - The gain moves 1.7 to 2.6 dB between code 4 and the null.
+     - Blocks conv_gain or im3_trimmed
+     - conv_gain is judged at the trimmed code.
+     - twotone at every corner
+   * - 22
+     - At ss_cold the follower caps the load drop near 0.43 V.
+     - Blocks IM3 margin at ss_cold
+     - The follower and its sink are in the headroom table. The AC-coupled follower is not built.
+     - runs/headroom.txt
+   * - 23
+     - The noise allocation missed the row at 85 C.
+     - Blocks noise at ff_hot
+     - 5.4 nV/rtHz ahead of the quad and 2.6 after it at ff_hot on the schematic.
+     - noise at ff_hot (ahead_nv, after_nv)

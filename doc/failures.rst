@@ -52,6 +52,111 @@ Noise 21.8 to 34 nV/rtHz (tt)
    bleeds to L = 0.13 um, and the 1 Mohm gate bias now adds about 5 nV/rtHz a side. The row stays
    pending.
 
+Conversion gain at the trimmed code
+-----------------------------------
+
+The trim did no work (all corners)
+   A frozen-quad block run picked the code, and it placed the IM3 minimum at code 0, where the gain
+   was 7.4 dB at tt. On the whole chain IM3 - 2G stayed within -61.2 to -62.4 dBc over every code,
+   so the code moved IM3 only through the gain that the correction adds. The two-tone bench now
+   searches codes 0, 4, ..., 28 and 31 on the whole chain and takes the gain at the picked code.
+
+make mixer took 7.7 minutes and failed
+   The first command ran the two-tone search too, and the search bench exits non-zero while the
+   model's gain row has no value. make mixer now runs only the mixer bench at code 16, which reads
+   the gain in one window and two-tone IM3 in a second window of the same run, in about two minutes.
+
+Gain spread at the IM3 minimum (all corners)
+   A code bleed of 60% of an error device made IM3 against code V-shaped at every corner, with minima
+   at codes 20, 20 and 12, but the gain at the minima spread by 1.8 dB and IM3 missed at tt (-44.5 dBc)
+   and ss_cold (-43.0 dBc). Seven tenths of each load is now rsil, whose +3100 ppm/K offsets the gain's
+   fall with temperature, and the spread is about 0.5 dB (runs/low_noise_trim_attempts.txt, n1, n2).
+
+Tails in triode at ss_cold
+   The tails kept 0.11 V of V_DS at the lo crossing at ss_cold, and 1.6 times wider tails did not
+   help. Each side of the pair now goes to vss through 100 ohm of rppd, which is also the
+   degeneration, and the lo levels are 60 mV lower through a common load resistor in lo_buf (n3).
+
+ff_hot trimmed to the edge of the range
+   With the load raised the ff_hot minimum moved to code 4, where the gain was 7.8 dB, because the
+   gain rises with the error pair's current. A code bleed of 0.4 of an error device gives a larger
+   quad-current step a code (about 17 uA a side at tt), which brings the minima to codes 16, 24 and 8
+   (n4, n5).
+
+DAC outputs in triode behind the degenerated references
+   The source-degenerated bleed references held ibp_bleed and ibp_trim near 0.2 V, 0.08 to 0.12 V
+   below what the cascoded nmos outputs of the DAC need. nmos followers now lift those ports one V_GS
+   above the gate lines gb and gt that the bleeds hang from (n6).
+
+Trim through the quad's current on the first cut's scale
+   Six attempts on the first cut's scale made the V at codes 16, 20 and 12 with IM3 of -45.9, -45.3 and
+   -45.2 dBc and 8.4 to 9.0 dB, with no margin at ss_cold and ff_hot and the noise unchanged
+   (runs/trim_attempts.txt). The low-noise scale replaced it. Its rppd and rhigh degeneration, which
+   tracked the gain over the corners, is not part of the landed set.
+
+DAC outputs 4.7% apart at ss_cold
+   The level-shift diode in the reference left xm3 near its saturation edge, and the nmos outputs ran
+   5% low. xm3 now drains into nbias and is 1.5% narrower than xm4, and the outputs agree within 0.9%
+   at every corner in the first cut's bench (bench/block/bias.sp).
+
+ready pulsed at the enable edge
+   kick is held low while disabled, so ready rose for a moment when enable rose. A node coreoff, high
+   while the core is off and behind 2 pF, takes kick's place in the ready gate, and low is set while
+   disabled. The bias bench counts one rise and no fall of ready.
+
+Quad switch width (tt, ss_cold, ff_hot)
+   Switches of 8.5 to 10 um improved IM3 - 2G by 0.9 dB at tt and 1.8 dB at ss_cold, but cost 2.4 dB
+   at ff_hot, where the lower gate drive leaves the on switch less V_DS at the IF minimum. Lower lo
+   gate levels cost V_GS at once. The switches stayed 7 um in that attempt
+   (runs/quad_term_attempt1.txt).
+
+Noise
+-----
+
+Noise estimate measured the wrong thing
+   With the quad frozen, 2 MHz flicker noise of the transconductor reached the IF in the estimate,
+   although a switching quad moves it to the lo's sidebands, and the IF section's noise was divided by
+   the frozen gain. The bench now takes the devices ahead of the quad at f_LO +- 2 MHz, folds them by
+   pi^2/8, and divides the rest by the conversion-gain estimate. The first cut then gives 14.6, 12.9
+   and 15.6 nV/rtHz at tt, ss_cold and ff_hot.
+
+Conversion-gain estimate 0.7 to 1.0 dB high
+   2/pi times the frozen gain times the quad's share of the RF current assumes square commutation. The
+   sinusoidal lo commutates more slowly, and the transient gain is 8.52 dB at tt against 9.46 dB
+   estimated, so the section after the quad reads 8 to 11% low. The bench keeps the estimate and the
+   comparison is recorded (runs/noise_attempts.txt).
+
+Four scale attempts on the noise
+   Source-degenerated bleeds cut their noise power to a third, and scaling the transconductor, the
+   error pair, the bleeds and the quad by 2.4 (R = 190 ohm) brings the estimate to 8.3 to 8.9 nV/rtHz
+   at every corner within the allocation. Each step cost 0.5 to 1.0 dB of IM3 - 2G, and at code 16 at
+   tt IM3 reached -44.4 dBc, while the supply rose to 5.0 mA (runs/noise_attempts.txt). The trim and
+   headroom work above recovered IM3 on this scale.
+
+Layout
+------
+
+MIM top plate open in LVS
+   For MIM capacitors wider than about 10 um the PCell draws the TopMetal1 plate inside the MIM edge,
+   so a strap that starts at the edge misses it. The strap starts 2 um inside the plate.
+
+Bent rhigh 2.4% long in LVS
+   The extractor counts about 1.18 um for each bend and the model about 0.68 um. Each leg is 0.93 um
+   shorter for each bend, which keeps both within 0.5% of the netlist's length.
+
+pSD and Metal2 spacing in the PMOS row, minimum metal area, implant spacing at the resistors
+   pSD gaps of 0.24 um between units and a ring link landing on a track failed pSD.b and V2.b, small
+   via-stack pads failed M2.d and M4.d, and rppd 0.3 um from MOS units failed pSD, EXTB and Sal rules.
+   pSD covers the whole row, the pads are 0.3 by 0.5 um and units beside a resistor are 1.7 um away.
+
+Extracted core lost 3.1 dB of gain (tt)
+   The first layout ran one shared channel of vertical tracks over the cell, with pair nets side by
+   side (g5 to g6 coupling 36 fF, out nodes 36 to 39 fF), and the whole chain gave 5.4 dB against 8.5
+   on the schematic. The redraw places the bleed row upside down 2 um above the core row so that the
+   out nodes are two short tracks, and gives the correction path its own verticals. The loss is now
+   1.4 to 1.6 dB, of which about 0.4 dB is the coupling capacitors' own plates
+   (runs/extracted_gain_attempts.txt).
+
 IF buffer
 ---------
 

@@ -6,22 +6,20 @@ import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sg13 import TRACK, Canvas, Row, nm, picture  # noqa: E402
+from sg13 import TRACK, Canvas, Row, nm, picture, snap  # noqa: E402
 
 # sizes as in circuit/gm_ff.sp: kind, w, l, fingers (bends for resistors), nets (d g s, or top plate first)
 # m3s and m4s are entered with drain and source swapped, so that the sense node takes the inner strips;
 # a transistor or resistor entered the other way round is not reported
 DEVICES = {
-    "mtd": ("nmos", 1.0, 0.3, 1, "ib_gm ib_gm vss"),
-    "m7": ("nmos", 25.0, 0.3, 10, "a ib_gm vss"),
-    "m8": ("nmos", 25.0, 0.3, 10, "b ib_gm vss"),
-    "m1": ("nmos", 16.0, 0.13, 8, "out_p rf_p a"),
-    "m2": ("nmos", 16.0, 0.13, 8, "out_n rf_n b"),
-    "m1s": ("nmos", 8.0, 0.13, 4, "c rf_p a"),
-    "m2s": ("nmos", 8.0, 0.13, 4, "d rf_n b"),
-    "rdeg": ("rppd", 2.0, 3.45, 0, "a b"),
-    "m3s": ("nmos", 8.0, 0.13, 4, "c vdd vdd"),
-    "m4s": ("nmos", 8.0, 0.13, 4, "d vdd vdd"),
+    "m1": ("nmos", 38.4, 0.13, 20, "out_p rf_p a"),
+    "m2": ("nmos", 38.4, 0.13, 20, "out_n rf_n b"),
+    "m1s": ("nmos", 19.2, 0.13, 10, "c rf_p a"),
+    "m2s": ("nmos", 19.2, 0.13, 10, "d rf_n b"),
+    "m3s": ("nmos", 19.2, 0.13, 10, "c vdd vdd"),
+    "m4s": ("nmos", 19.2, 0.13, 10, "d vdd vdd"),
+    "rsa": ("rppd", 10.0, 3.58, 0, "a vss"),
+    "rsb": ("rppd", 10.0, 3.58, 0, "b vss"),
     "m5r": ("nmos", 1.2, 0.13, 1, "ib_err ib_err vss"),
     "cerr": ("cmim", 26.0, 26.0, 0, "ib_err vss"),
     "cc5": ("cmim", 36.0, 36.0, 0, "c g5"),
@@ -34,21 +32,30 @@ DEVICES = {
     "ms6": ("nmos", 2.0, 0.13, 1, "g6 pre ib_err"),
     "msp5": ("pmos", 4.0, 0.13, 2, "g5 preb ib_err"),
     "msp6": ("pmos", 4.0, 0.13, 2, "g6 preb ib_err"),
-    "m5": ("nmos", 8.4, 0.13, 8, "out_n g5 vss"),
-    "m6": ("nmos", 8.4, 0.13, 8, "out_p g6 vss"),
-    "mpb": ("pmos", 0.6, 0.13, 1, "ibp_bleed ibp_bleed vdd"),
-    "mpt": ("pmos", 1.4, 0.13, 2, "ibp_trim ibp_trim vdd"),
-    "m9": ("pmos", 5.4, 0.13, 10, "out_p ibp_bleed vdd"),
-    "m10": ("pmos", 5.4, 0.13, 10, "out_n ibp_bleed vdd"),
-    "m9t": ("pmos", 9.8, 0.13, 14, "out_p ibp_trim vdd"),
-    "m10t": ("pmos", 9.8, 0.13, 14, "out_n ibp_trim vdd"),
-    "mpr": ("pmos", 0.6, 0.13, 1, "rf_cm ibp_bleed vdd"),
-    "m1r": ("nmos", 1.0, 0.13, 1, "rf_cm rf_cm ar"),
-    "rr": ("rppd", 0.5, 21.0, 0, "ar vss"),
+    "m5": ("nmos", 20.16, 0.13, 20, "out_n g5 vss"),
+    "m6": ("nmos", 20.16, 0.13, 20, "out_p g6 vss"),
+    "mpb": ("pmos", 0.6, 0.13, 1, "ibp_bleed gb sb"),
+    "rpb": ("rppd", 1.0, 48.97, 0, "vdd sb"),
+    "mpt": ("pmos", 1.4, 0.13, 2, "ibp_trim gt st"),
+    "rpt": ("rppd", 2.0, 40.12, 0, "vdd st"),
+    "mfb": ("nmos", 4.0, 0.3, 2, "vdd ibp_bleed gb"),
+    "rfb": ("rhigh", 0.5, 15.0, 0, "gb vss"),
+    "mft": ("nmos", 4.0, 0.3, 2, "vdd ibp_trim gt"),
+    "rft": ("rhigh", 0.5, 15.0, 0, "gt vss"),
+    "m9": ("pmos", 22.05, 0.13, 42, "out_p gb s9"),
+    "m10": ("pmos", 22.05, 0.13, 42, "out_n gb s10"),
+    "rs9": ("rppd", 4.1, 4.7, 0, "vdd s9"),
+    "rs10": ("rppd", 4.1, 4.7, 0, "vdd s10"),
+    "m9t": ("pmos", 9.408, 0.13, 14, "out_p gt s9t"),
+    "m10t": ("pmos", 9.408, 0.13, 14, "out_n gt s10t"),
+    "rs9t": ("rppd", 1.92, 4.95, 0, "vdd s9t"),
+    "rs10t": ("rppd", 1.92, 4.95, 0, "vdd s10t"),
+    "m1r": ("nmos", 1.12, 0.13, 1, "ib_gm ib_gm ar"),
+    "rr": ("rppd", 1.0, 19.66, 0, "ar vss"),
+    "rcm": ("rppd", 1.0, 4.0, 0, "ib_gm rf_cm"),
     "ccm": ("cmim", 20.0, 20.0, 0, "rf_cm vss"),
 }
 PORTS = ["vdd", "vss", "rf_p", "rf_n", "rf_cm", "out_p", "out_n", "ib_gm", "ib_err", "ibp_bleed", "ibp_trim", "pre"]
-
 
 def centroid(first, second, units):
     """ABBA order for two devices of the given unit count each."""
@@ -56,29 +63,46 @@ def centroid(first, second, units):
     return [pattern[index % 4] for index in range(2 * units)]
 
 
+def swapped(sequence):
+    """The same row with each device of a pair exchanged for its partner."""
+    partner = {"m1": "m2", "m1s": "m2s", "m3s": "m4s", "m5": "m6", "m9": "m10", "m9t": "m10t"}
+    partner.update({second: first for first, second in partner.items()})
+    return [partner.get(name, name) for name in sequence]
+
+
 # placement: a row is a list of devices from the left, a device named n times being n equal units.
-# The core row holds everything that drains into out_p and out_n from below, with the sense nodes and
-# gates leaving downwards; the bleed row is drawn upside down above it, so that the two out tracks
-# between them are all that the out nodes carry.
-SENSE = ["m1", "m2", "m1", "m2", "m1s", "m2s", "m2s", "m1s", "m2", "m1", "m2", "m1"]
-CORE = ["dummy"] + centroid("m5", "m6", 4) + ["dummy"] + centroid("m3s", "m4s", 2) + ["dummy"] + SENSE + ["dummy"]
-BLEED = ["dummy"] + centroid("m9t", "m10t", 7)[:8] + centroid("m9", "m10", 5) + centroid("m9t", "m10t", 7)[8:] + ["dummy"]
-TAIL = ["dummy"] + centroid("m7", "m8", 5) + ["dummy", "mtd", "m1r", "rdeg", "rr"]
-PMISC = ["mpb", "mpt", "mpr"]
+# Everything on the out nodes is folded into two channels, each a core row below its out tracks and
+# a bleed row drawn upside down above them. The second channel is the first mirrored about the
+# middle, with each pair exchanged, so that M1-M2, their sense fingers and M5-M6 are common-centroid
+# in both directions.
+CORE = ["dummy"] + ["m3s", "m4s"] + ["dummy"] + centroid("m5", "m6", 2) + ["dummy"] + ["m1", "m2", "m1s", "m2s", "m2", "m1"] + ["dummy"]
+# the bleeds are 42 and 14 fingers, so each channel takes three 7-finger units of m9 and m10 and
+# one of m9t and m10t, and the code bleeds pair up only across the two channels
+BLEED = ["dummy", "m9t"] + centroid("m9", "m10", 3) + ["m10t", "dummy"]
+ROWS = {"core_a": CORE, "core_b": swapped(CORE), "bleed_a": BLEED, "bleed_b": swapped(BLEED)}
+NMISC = ["m1r", "rr", "rcm", "rsa", "rsb", "mfb", "rfb", "mft", "rft"]
+PMISC = ["mpb", "mpt"]
+# the bleed references' resistors are single straight units: a chain would add two contact heads a
+# unit (35 ohm um each), and LVS holds l to the netlist's
+BLEED_RESISTORS = ["rs9", "rs10", "rs9t", "rs10t", "rpb", "rpt"]
 SWITCH_N = ["ms5", "mni", "m5r", "ms6"]
 SWITCH_P = ["msp5", "mpi", "msp6"]
+PLACED = [name for sequence in list(ROWS.values()) + [NMISC, PMISC, BLEED_RESISTORS, SWITCH_N, SWITCH_P] for name in sequence]
 
 # nets that never reach a spine: the out nodes and the correction path
 CRITICAL = ["out_p", "out_n", "c", "d", "g5", "g6"]
 
-# the out tracks lie between the core and the bleed rows, whose active edges are this far apart
+# the out tracks lie between a core and a bleed row, whose active edges are this far apart
 CHANNEL = 2000
 ROW_SPACE = 2000
 MIM_SPACE = 3000
 SPINE, SPINE_PITCH = 400, 900
 
+# the out nodes join the two channels on verticals between the rows and the spines
+OUT_PITCH = 1500
+
 # the kit draws the bottom plate 0.6 um past the MIM; the sense and gate links run between the
-# capacitors and the core's ring
+# capacitors and the cores' rings
 MIM_PLATE = 600
 LINKS = 9500
 
@@ -133,7 +157,7 @@ def units(sequence, kind):
             continue
         device, w, l, count, nets = DEVICES[name]
         if device in ("nmos", "pmos"):
-            pieces = sequence.count(name)
+            pieces = PLACED.count(name)
             if count % pieces:
                 raise ValueError(f"{name}: {count} fingers do not split into {pieces} units")
             fingers = count // pieces
@@ -145,12 +169,24 @@ def units(sequence, kind):
 
 
 # rows
-core = Row(canvas, "core", "nmos", units(CORE, "nmos"), up=["out_p", "out_n"],
-           down=["d", "c", "g5", "g6", "vss", "a", "b", "vdd", "rf_p", "rf_n"],
-           layers={"out_n": 3}, space={"out_n": 300, "c": 700, "g5": 700, "g6": 700, "vss": 300}, open_top=True, up_margin=170, drain_stubs=True)
-bleed = Row(canvas, "bleed", "pmos", units(BLEED, "pmos"), down=["vdd", "ibp_bleed", "ibp_trim"], open_top=True)
-pmisc = Row(canvas, "pmisc", "pmos", units(PMISC, "pmos"), up=["ibp_bleed", "ibp_trim", "rf_cm"], down=["vdd", "ibp_bleed", "ibp_trim"])
-tail = Row(canvas, "tail", "nmos", units(TAIL, "nmos"), up=["a", "b", "ib_gm", "rf_cm", "vss"], down=["vss", "ar", "ib_gm", "a", "rf_cm"])
+CORE_DOWN = ["d", "c", "g5", "g6", "vss", "a", "b", "vdd", "rf_p", "rf_n"]
+CORE_SPACE = {"out_n": 300, "c": 700, "g5": 700, "g6": 700, "vss": 300}
+BLEED_DOWN = ["s9", "s10", "s9t", "s10t", "vdd", "gb", "gt"]
+
+
+def row_nets(sequence):
+    """Every net of the row's resistors, in order."""
+    return list(dict.fromkeys(net for name in sequence for net in DEVICES[name][4].split()))
+
+
+cores = [Row(canvas, name, "nmos", units(ROWS[name], "nmos"), up=["out_p", "out_n"], down=CORE_DOWN, layers={"out_n": 3},
+             space=CORE_SPACE, open_top=True, up_margin=170, drain_stubs=True) for name in ("core_a", "core_b")]
+bleeds = [Row(canvas, name, "pmos", units(ROWS[name], "pmos"), down=BLEED_DOWN, open_top=True) for name in ("bleed_a", "bleed_b")]
+core_a, core_b = cores
+bleed_a, bleed_b = bleeds
+pmisc = Row(canvas, "pmisc", "pmos", units(PMISC, "pmos"), up=["ibp_bleed", "ibp_trim"], down=["sb", "st", "gb", "gt"])
+bleed_res = Row(canvas, "bleed_res", "nmos", units(BLEED_RESISTORS, "nmos"), up=row_nets(BLEED_RESISTORS), down=row_nets(BLEED_RESISTORS))
+nmisc = Row(canvas, "nmisc", "nmos", units(NMISC, "nmos"), up=["ib_gm", "rf_cm", "a", "b", "vss"] + row_nets(NMISC), down=["vss", "ar", "ib_gm", "a", "b"] + row_nets(NMISC))
 switch_n = Row(canvas, "switch_n", "nmos", units(SWITCH_N, "nmos"), up=["g5", "g6", "preb", "ib_err"], down=["ib_err", "vss", "pre"],
                space={"g6": 1000})
 switch_p = Row(canvas, "switch_p", "pmos", units(SWITCH_P, "pmos"), up=["g5", "g6", "preb"], down=["ib_err", "vdd", "preb", "pre"],
@@ -164,11 +200,18 @@ def outer(row):
     return row.box(row.outer)
 
 
-# core at the origin, the bleed row upside down above the out tracks, the other rows around them
-core.place(main, 0, 0)
-bleed.place(main, (core.width - bleed.width) // 2, core.active_top + CHANNEL + bleed.active_top, mirror=True)
-pmisc.place(main, core.width - pmisc.width, outer(bleed).top + ROW_SPACE + 500 - pmisc.outer.bottom)
-tail.place(main, 0, outer(core).bottom - ROW_SPACE - tail.outer.top)
+# the two cores back to back at the middle, their gate and sense tracks facing, each bleed row upside
+# down across its channel
+core_a.place(main, 0, 0)
+core_b.place(main, 0, outer(core_a).bottom - ROW_SPACE // 2 + core_b.outer.bottom, mirror=True)
+bleed_x = (core_a.width - bleed_a.width) // 2
+bleed_a.place(main, bleed_x, core_a.active_top + CHANNEL + bleed_a.active_top, mirror=True)
+edge_b = core_b.transform.disp.y - core_b.active_top
+bleed_b.place(main, bleed_x, edge_b - CHANNEL - bleed_b.active_top)
+middle = (outer(core_a).bottom + outer(core_b).top) // 2
+pmisc.place(main, core_a.width - pmisc.width, outer(bleed_a).top + ROW_SPACE + 500 - pmisc.outer.bottom)
+bleed_res.place(main, 0, outer(pmisc).top + ROW_SPACE + 500 - bleed_res.outer.bottom)
+nmisc.place(main, 0, outer(bleed_b).bottom - ROW_SPACE - 500 - nmisc.outer.top)
 
 
 def mim(name, x, y):
@@ -208,45 +251,63 @@ def extend(y, x_from, x_to, layer=2):
     canvas.box(f"metal{layer}", min(x_from, x_to) - TRACK // 2, y - TRACK // 2, max(x_from, x_to) + TRACK // 2, y + TRACK // 2)
 
 
-# coupling capacitors left of the core, one above its level and one below, with the links of the
-# sense nodes and gates between them and the core's ring
+# coupling capacitors left of the cores, cc5 above the middle and cc6 below, with the links of the
+# sense nodes and gates between them and the cores' rings
 coupling = nm(DEVICES["cc5"][1])
-mim_right = outer(core).left - LINKS
-cc5 = mim("cc5", mim_right - coupling, core.active_top + 3000)
-cc6 = mim("cc6", mim_right - coupling, outer(core).bottom - 2000 - coupling)
+mim_right = outer(core_a).left - LINKS
+cc5 = mim("cc5", mim_right - coupling, core_a.active_top + 3000)
+cc6 = mim("cc6", mim_right - coupling, edge_b - 3000 - coupling)
 
-# c and g5 rise to cc5, d and g6 fall to cc6, each on a vertical of its own, so that no two nets of
-# the pair run side by side
+# c and g5 rise to cc5, d and g6 fall to cc6, each on a vertical of its own that takes both cores'
+# tracks, so that no two nets of the pair run side by side
 y_c5, y_c6 = cc5.bottom + MIM_PLATE + 1500, cc6.top - MIM_PLATE - 1500
 x_c = top_plate(cc5, y_c5, "right")
 x_d = top_plate(cc6, y_c6, "right", reach=4400)
 x_g5, x_g6 = x_c + 3600, x_c + 5400
 for net, x, target in (("c", x_c, y_c5), ("d", x_d, y_c6)):
-    y = core.y("down", net)
-    extend(y, x, core.span("down", net)[0])
-    down_to(x, y, 2)
-    canvas.box("metal4", x - 150, min(y, target), x + 150, max(y, target))
+    levels = [target]
+    for core in cores:
+        y = core.y("down", net)
+        extend(y, x, core.span("down", net)[0])
+        down_to(x, y, 2)
+        levels.append(y)
+    canvas.box("metal4", x - 150, min(levels), x + 150, max(levels))
 for net, x, plate in (("g5", x_g5, cc5), ("g6", x_g6, cc6)):
-    y = core.y("down", net)
-    extend(y, x, core.span("down", net)[0])
-    down_to(x, y, 2)
-    tab(plate, x, y)
+    levels = []
+    for core in cores:
+        y = core.y("down", net)
+        extend(y, x, core.span("down", net)[0])
+        down_to(x, y, 2)
+        levels.append(y)
+    tab(plate, x, levels[0] if net == "g5" else levels[1])
+    canvas.box("metal4", x - 150, min(levels), x + 150, max(levels))
 
-# bleed drains onto the out tracks, which run on to the cell's right edge
+# bleed drains onto the out tracks of their channel, which end on a vertical a net right of the cores
 LAYER_OUT = {"out_p": 2, "out_n": 3}
-y_out = {net: core.y("up", net) for net in LAYER_OUT}
-reach_out = {net: list(core.span("up", net)) for net in LAYER_OUT}
-for x, y, net, way, role in bleed.pins():
-    landing = y + 145
-    canvas.box("metal1", x - 145, y, x + 145, y + 290)
-    canvas.via_stack(x, landing, 1, LAYER_OUT[net])
-    canvas.box(f"metal{LAYER_OUT[net]}", x - TRACK // 2, y_out[net], x + TRACK // 2, landing)
-    reach_out[net] += [x]
+x_out = {"out_p": max(outer(core).right for core in cores) + 1200}
+x_out["out_n"] = x_out["out_p"] + OUT_PITCH
+out_levels = {net: [] for net in LAYER_OUT}
+for core, bleed in zip(cores, bleeds):
+    level = {net: core.y("up", net) for net in LAYER_OUT}
+    reach_out = {net: list(core.span("up", net)) for net in LAYER_OUT}
+    for x, y, net, way, role in bleed.pins():
+        inward = 1 if way == "down" else -1
+        landing = y + inward * 145
+        canvas.box("metal1", x - 145, y, x + 145, y + inward * 290)
+        canvas.via_stack(x, landing, 1, LAYER_OUT[net])
+        canvas.box(f"metal{LAYER_OUT[net]}", x - TRACK // 2, level[net], x + TRACK // 2, landing)
+        reach_out[net].append(x)
+    for net, layer in LAYER_OUT.items():
+        extend(level[net], min(reach_out[net]), x_out[net], layer)
+        down_to(x_out[net], level[net], layer)
+        out_levels[net].append(level[net])
+for net in LAYER_OUT:
+    canvas.box("metal4", x_out[net] - 150, min(out_levels[net]) - 250, x_out[net] + 150, max(out_levels[net]) + 250)
 
-# error-pair bias on the far side of the capacitors: switches level with the core, rb5 above them
+# error-pair bias on the far side of the capacitors: switches level with the middle, rb5 above them
 # and rb6 below, their gate-side pads towards the switches
 cluster_right = cc5.left - 5000
-switch_n.place(main, cluster_right - switch_n.outer.right, -switch_n.outer.top + 1000)
+switch_n.place(main, cluster_right - switch_n.outer.right, middle - switch_n.outer.top + 1000)
 switch_p.place(main, cluster_right - switch_p.outer.right, outer(switch_n).top + ROW_SPACE + 500 - switch_p.outer.bottom)
 bias5.place(main, cluster_right - bias5.outer.right, outer(switch_p).top + ROW_SPACE + 500 - bias5.outer.bottom)
 bias6.place(main, cluster_right - bias6.outer.right, outer(switch_n).bottom - ROW_SPACE + bias6.outer.bottom, mirror=True)
@@ -261,9 +322,9 @@ for net, x, plate, rows in (("g5", cluster_right + 1500, cc5, (switch_n, switch_
     tab(plate, x, level)
     canvas.box("metal4", x - 150, min(levels + [level]), x + 150, max(levels + [level]))
 
-# spines for everything else: one Metal4 line a net, right of the rows for the core's nets and left of
-# the bias for its own
-groups = {"right": (core, bleed, pmisc, tail), "left": (switch_n, switch_p, bias5, bias6)}
+# spines for everything else: one Metal4 line a net, right of the out verticals for the cores' nets
+# and left of the bias for its own
+groups = {"right": (core_a, core_b, bleed_a, bleed_b, pmisc, bleed_res, nmisc), "left": (switch_n, switch_p, bias5, bias6)}
 reach = {}
 spine_x = {}
 for group, rows in groups.items():
@@ -274,7 +335,7 @@ for group, rows in groups.items():
     nets = [net for net in nets if count[net] > 1 or net in PORTS]
     nets = sorted(nets, key=lambda net: (net not in ("vss", "vdd"), net))
     if group == "right":
-        start = max(outer(row).right for row in rows) + 2500
+        start = max(max(outer(row).right for row in rows) + 2500, x_out["out_n"] + 1500)
     else:
         start = min(outer(row).left for row in rows) - 2500
     for index, net in enumerate(nets):
@@ -296,14 +357,14 @@ for group, rows in groups.items():
         net = "vdd" if row.kind == "pmos" else "vss"
         box, arm = outer(row), 300 if row.kind == "nmos" else 500
         x_ring = box.right - arm if group == "right" else box.left + arm
-        y = row.transform * pya.Point(0, row.active_top // 2)
+        y = row.transform * pya.Point(0, snap(row.active_top // 2))
         canvas.via(1, x_ring, y.y)
         extend(y.y, x_ring, spine_x[(group, net)])
         down_to(spine_x[(group, net)], y.y, 2)
         reach[(group, net)].append(y.y)
 
 # capacitors to their spines on Metal5, across the Metal4 spines
-ccm = mim("ccm", outer(tail).right - nm(DEVICES["ccm"][1]), outer(tail).bottom - MIM_SPACE - nm(DEVICES["ccm"][2]))
+ccm = mim("ccm", outer(nmisc).right - nm(DEVICES["ccm"][1]), outer(nmisc).bottom - MIM_SPACE - nm(DEVICES["ccm"][2]))
 cerr = mim("cerr", cc6.right - MIM_PLATE - nm(DEVICES["cerr"][1]), cc6.bottom - MIM_SPACE - nm(DEVICES["cerr"][2]))
 for plate, top_net, bottom_net, group in ((ccm, "rf_cm", "vss", "right"), (cerr, "ib_err", "vss", "left")):
     y_top, y_bottom = plate.top - MIM_PLATE - 1500, plate.bottom + MIM_PLATE + 1500
@@ -331,11 +392,13 @@ for (group, net), levels in reach.items():
     if net in PORTS and (net not in ("vdd", "vss") or group == "right"):
         canvas.label("metal4", net, x - SPINE // 2, min(levels) - 400, x + SPINE // 2, min(levels) - 400 + SPINE)
 
-# out ports on the right edge, facing the quad
+# out ports on the right edge, facing the quad, on Metal5 over the spines from the middle of each vertical
 port_x = right_edge + 500
-for net, layer in LAYER_OUT.items():
-    extend(y_out[net], min(reach_out[net]), port_x, layer)
-    canvas.label(f"metal{layer}", net, port_x - TRACK, y_out[net] - TRACK // 2, port_x + TRACK // 2, y_out[net] + TRACK // 2)
+for net, offset in (("out_p", 700), ("out_n", -700)):
+    y = middle + offset
+    canvas.via(4, x_out[net], y)
+    canvas.box("metal5", x_out[net] - 200, y - 200, port_x + TRACK // 2, y + 200)
+    canvas.label("metal5", net, port_x - TRACK, y - 200, port_x + TRACK // 2, y + 200)
 
 canvas.write(output)
 if png:

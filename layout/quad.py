@@ -7,10 +7,10 @@ from sg13 import TRACK, Canvas, Row, picture  # noqa: E402
 
 # sizes as in circuit/quad.sp
 DEVICES = {
-    "m1": {"w": 7.0, "l": 0.13, "ng": 4, "drain": "out_p", "gate": "lo_q_p", "source": "ifx_p"},
-    "m2": {"w": 7.0, "l": 0.13, "ng": 4, "drain": "out_p", "gate": "lo_q_n", "source": "ifx_n"},
-    "m3": {"w": 7.0, "l": 0.13, "ng": 4, "drain": "out_n", "gate": "lo_q_p", "source": "ifx_n"},
-    "m4": {"w": 7.0, "l": 0.13, "ng": 4, "drain": "out_n", "gate": "lo_q_n", "source": "ifx_p"},
+    "m1": {"w": 20.0, "l": 0.13, "ng": 8, "drain": "out_p", "gate": "lo_q_p", "source": "ifx_p"},
+    "m2": {"w": 20.0, "l": 0.13, "ng": 8, "drain": "out_p", "gate": "lo_q_n", "source": "ifx_n"},
+    "m3": {"w": 20.0, "l": 0.13, "ng": 8, "drain": "out_n", "gate": "lo_q_p", "source": "ifx_n"},
+    "m4": {"w": 20.0, "l": 0.13, "ng": 8, "drain": "out_n", "gate": "lo_q_n", "source": "ifx_p"},
 }
 PORTS = ["ifx_p", "ifx_n", "lo_q_p", "lo_q_n", "out_p", "out_n", "vss"]
 

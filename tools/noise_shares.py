@@ -26,7 +26,7 @@ SIDES = [
     ("after", r"rload|xquad\..+|xif\..+|xbias\.xmif(off)?"),
     ("left out", r"rlo[pn]|xlo\..+|xbias\.xmlo(off)?"),
     ("both", r"xbias\.(xm1c?|xm[234]|xrdegen|xmlift|xmcasd?|xm[pn]boff|xmkick\w*|xmen[np]|xmstack\w*|xmlow\w*"
-             r"|xcslew|xrslew|xmrd[np]\d|xmrst[np]|xmramp\w+|xrramp|xcramp|xmi\d[np])"),
+             r"|xmcore\w+|xccoreoff|xcslew|xrslew|xmrd[np]\d|xmrst[np]|xmramp\w+|xrramp|xcramp|xmi\d[np])"),
 ]
 
 

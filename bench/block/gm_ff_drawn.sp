@@ -1,11 +1,11 @@
 gm_ff transconductance at 2.45 GHz into held out nodes
 vdd vdd 0 {vdd}
 
-* bias currents of code 16
-iibgm vdd ib_gm 20u
-iiberr vdd ib_err 48u
-iibleed ibp_bleed 0 20u
-iitrim ibp_trim 0 48u
+* bias currents of code 16, as the bias block delivers them at tt
+iibgm vdd ib_gm 19.9u
+iiberr vdd ib_err 47.9u
+iibleed ibp_bleed 0 20.1u
+iitrim ibp_trim 0 48.3u
 vpre pre 0 0
 
 * rf, 1 V differential, 50 ohm a side, centred on the replica
@@ -15,8 +15,8 @@ rsp sp rf_p 50
 rsn sn rf_n 50
 
 * out nodes held near the quad's level at the lo crossing
-vop out_p 0 {vdd-0.65}
-von out_n 0 {vdd-0.65}
+vop out_p 0 {vdd-0.82}
+von out_n 0 {vdd-0.82}
 
 xgm vdd 0 rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre gm_ff
 
