@@ -21,13 +21,14 @@ rload if_p if_n 10k
 cload if_p if_n 1p
 
 .control
-* user-side diodes of ib_gm, ib_err, ibp_bleed, ibp_trim, ib_lo and ib_if, then the
-* gm_ff pair, error pair and bleeds, the lo tail and the if follower sinks
-set devices = ( n.xdut.xgm.xm1r.nsg13_lv_nmos n.xdut.xgm.xm5r.nsg13_lv_nmos n.xdut.xgm.xmpb.nsg13_lv_pmos n.xdut.xgm.xmpt.nsg13_lv_pmos n.xdut.xlo.xm0.nsg13_lv_nmos n.xdut.xif.xmref.nsg13_lv_nmos n.xdut.xgm.xm1.nsg13_lv_nmos n.xdut.xgm.xm2.nsg13_lv_nmos n.xdut.xgm.xm5.nsg13_lv_nmos n.xdut.xgm.xm6.nsg13_lv_nmos n.xdut.xgm.xm9.nsg13_lv_pmos n.xdut.xgm.xm9t.nsg13_lv_pmos n.xdut.xlo.xm5.nsg13_lv_nmos n.xdut.xif.xmkp.nsg13_lv_nmos n.xdut.xif.xmkn.nsg13_lv_nmos )
-save v(vdd) v(xdut.pre)
-foreach d $devices
-  save @{$d}[ids]
-end
+* bias outputs ib_gm, ib_err, ibp_bleed, ibp_trim, ib_lo and ib_if, then the lo tail and the if
+* follower sinks, by their drain currents
+* The drawn core is extracted, where devices are renumbered, so its currents are read from
+* resistor drops instead: the pair through its 100 ohm source resistors, the bleeds through theirs,
+* and the quad current, which takes the error pair's current net of the bleeds, through the loads.
+set probes = ( @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] @n.xdut.xbias.xmerr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbleedc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmtrimc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmlo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmif.nsg13_lv_pmos[ids] @n.xdut.xlo.xm5.nsg13_lv_nmos[ids] @n.xdut.xif.xmkp.nsg13_lv_nmos[ids] @n.xdut.xif.xmkn.nsg13_lv_nmos[ids] v(xdut.xgm.a) v(xdut.xgm.b) v(vdd)-v(xdut.xgm.s9) v(vdd)-v(xdut.xgm.s10) v(vdd)-v(xdut.xgm.s9t) v(vdd)-v(xdut.xgm.s10t) v(vdd)-v(xdut.ifx_p) v(vdd)-v(xdut.ifx_n) )
+save v(vdd) v(xdut.pre) v(xdut.xgm.a) v(xdut.xgm.b) v(xdut.xgm.s9) v(xdut.xgm.s10) v(xdut.xgm.s9t) v(xdut.xgm.s10t) v(xdut.ifx_p) v(xdut.ifx_n)
+save @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] @n.xdut.xbias.xmerr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbleedc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmtrimc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmlo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmif.nsg13_lv_pmos[ids] @n.xdut.xlo.xm5.nsg13_lv_nmos[ids] @n.xdut.xif.xmkp.nsg13_lv_nmos[ids] @n.xdut.xif.xmkn.nsg13_lv_nmos[ids]
 
 * final values from the enabled operating point
 * The sources carry their dc value here and their waveform in the transients.
@@ -35,16 +36,16 @@ op
 let vs = v(vdd)
 set supply = "$&vs"
 let count = 0
-foreach d $devices
+foreach d $probes
   let count = count + 1
 end
 set count = "$&count"
 let final = vector(count)
 let k = 0
-foreach d $devices
-  let final[k] = @{$d}[ids]
+foreach d $probes
+  let final[k] = $d
   if abs(final[k]) < 1u
-    echo "error: $d carries no current at the operating point"
+    echo "error: $d is zero at the operating point"
   end
   let k = k + 1
 end
@@ -64,8 +65,8 @@ foreach value $final_currents
 end
 let last = 0
 let k = 0
-foreach d $devices
-  let x = @{$d}[ids]
+foreach d $probes
+  let x = $d
   let bad = abs(x - final[k]) gt 0.05*abs(final[k])
   let t = vecmax(time*bad)
   let end_error = 100*(x[n] - final[k])/final[k]
@@ -113,8 +114,8 @@ foreach ramp 1e-6 2e-5 1e-3
   end
   let last = 0
   let k = 0
-  foreach d $devices
-    let x = @{$d}[ids]
+  foreach d $probes
+    let x = $d
     let bad = abs(x - final[k]) gt 0.05*abs(final[k])
     let t = vecmax(time*bad)
     if t > last

@@ -18,6 +18,10 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 SEARCH_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 MID_CODE = 16
 TWO_TONE_V = 0.04
+
+# Where the quad starves or its switches lose V_DS the tones collapse and IM3 in dBc falls again,
+# so the search passes over codes whose two-tone gain lies this far below the sweep's best.
+COLLAPSE_DB = 3.0
 GAIN_TONE_V = 0.01
 
 # 60 ns of settling, then 100 ns holding whole periods of 10, 20, 30 and 40 MHz
@@ -99,7 +103,9 @@ def main():
     # the code is the whole chain's IM3 minimum until the model and its trim procedure exist
     simulate("search", "two-tone search over the trim code", SEARCH_CODES, TWO_TONE_V, 1)
     search = {code: measure("search", code, [20e6, 30e6]) for code in SEARCH_CODES}
-    code = min(search, key=lambda key: search[key]["im3_dbc"])
+    best_gain = max(two_tone_gain(result) for result in search.values())
+    usable = [each for each in SEARCH_CODES if two_tone_gain(search[each]) >= best_gain - COLLAPSE_DB]
+    code = min(usable, key=lambda key: search[key]["im3_dbc"])
 
     gain_codes = SEARCH_CODES if options.sweep else [code]
     probes = simulate("gain", "conversion gain", gain_codes, GAIN_TONE_V, 0, options.probe)
@@ -113,6 +119,9 @@ def main():
         current, level = (f"{probes[each][0]:8.1f}", f"{probes[each][1]:8.3f}") if each in probes else ("       -", "       -")
         print(f"  {each:4d}  {result['im3_dbc']:8.2f}  {two_tone_gain(result):7.2f}  "
               f"{result['im3_dbc'] - 2 * two_tone_gain(result):13.2f}  {gain_10}  {current:>14s}  {level:>18s}")
+    passed = [each for each in SEARCH_CODES if each not in usable]
+    if passed:
+        print(f"codes passed over, gain more than {COLLAPSE_DB:g} dB below the best: {' '.join(map(str, passed))}")
     print(f"code taken from the whole-chain search, not from the model: {code}")
 
     # the design figure IM3 - 2G takes the gain at the two-tone level

@@ -104,6 +104,24 @@ ready pulsed at the enable edge
    while the core is off and behind 2 pF, takes kick's place in the ready gate, and low is set while
    disabled. The bias bench counts one rise and no fall of ready.
 
+False IM3 branch at the ends of the code range (ss_cold, ff_hot)
+   Where the code starves the quad (I_q of 0.1 to 2 uA a side at codes 0 to 4 at ss_cold) or crushes
+   the switches' V_DS (codes above 20 at ff_hot), the tones collapse and IM3 in dBc falls again, to
+   -41.1 dBc at code 0 at ss_cold with -1.7 dB of gain and -43.9 dBc at code 31 at ff_hot with 1.0 dB.
+   Both stay above the true minimum, so the search is not misled at these corners, but a search must
+   reject codes whose gain has collapsed. Open.
+
+Supply current 6.2 mA with ff devices (1.2 V, 27 C)
+   The 2.4 times larger transconductor that met the noise row draws 4.99 mA at tt, and its
+   resistor-degenerated pair follows the reference current, which runs about 23% high with ff devices
+   and bcs passives. Open.
+
+pre held for more than 5 us after a fast supply ramp (all corners)
+   The startup bench reports that pre ends 5 us or more after the end of a 1 us ramp, and 3 to 5 us
+   or more after a 20 us ramp, while every bias current is within 5% within 14 ns. The slew detector's
+   2 pF into 10 Mohm decays for tens of microseconds after a fast ramp and holds the timer in reset,
+   so the error-pair gates stay tied to their bias and the correction is off for that time. Open.
+
 Quad switch width (tt, ss_cold, ff_hot)
    Switches of 8.5 to 10 um improved IM3 - 2G by 0.9 dB at tt and 1.8 dB at ss_cold, but cost 2.4 dB
    at ff_hot, where the lower gate drive leaves the on switch less V_DS at the IF minimum. Lower lo
