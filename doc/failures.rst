@@ -122,6 +122,12 @@ pre held for more than 5 us after a fast supply ramp (all corners)
    2 pF into 10 Mohm decays for tens of microseconds after a fast ramp and holds the timer in reset,
    so the error-pair gates stay tied to their bias and the correction is off for that time. Open.
 
+Quad current 1.5 us late after a 1 ms supply ramp (ss_cold, extracted core)
+   The startup bench reads the quad current through the loads, because the extracted core renumbers
+   its devices. That current, a small difference of the pair's, error pair's and bleeds' currents,
+   stays outside 5% for 1486 ns after the end of the 1 ms ramp at ss_cold, against 28 ns at tt and
+   10 ns at ff_hot. Open.
+
 Quad switch width (tt, ss_cold, ff_hot)
    Switches of 8.5 to 10 um improved IM3 - 2G by 0.9 dB at tt and 1.8 dB at ss_cold, but cost 2.4 dB
    at ff_hot, where the lower gate drive leaves the on switch less V_DS at the IF minimum. Lower lo

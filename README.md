@@ -5,12 +5,15 @@ macro for the low-IF Bluetooth LE receiver of a wireless microcontroller on IHP 
 sg13_lv devices from one 1.2 V supply (1.14 to 1.26 V, -40 to 85 C). Its transconductor is
 linearised by feedforward error cancellation: a pseudo-differential error pair senses the
 gate-source error of the degenerated input pair through sense fingers and sense cascodes, and adds
-a current that cancels it. A 5-bit trim word sets the error pair's current.
+a current that cancels it. A 5-bit trim word sets the error pair's current, and through a code
+bleed that carries only part of it, the quad's current. The chain's IM3 then has a minimum against
+the code between the quad's modulation depth and the on switches' V_DS at the IF minimum, and the
+trim finds it at each part's process.
 
 ```
  rf_p/rf_n --> gm_ff --out_p/out_n--> quad --ifx_p/ifx_n--> if_buf --> if_p/if_n (1 pF || 10 kohm)
  (100 ohm,     M1-M2, sense fingers,     ^ lo_q_p/lo_q_n      RL, C_IF, source followers
-  rf_cm)       M3s-M4s, M5-M6, bleed     |
+  rf_cm)       M3s-M4s, M5-M6, bleeds    |
                ^ ib_gm ib_err        lo_buf <-- lo_p/lo_n (300 mV pk diff, 25 ohm a side, lo_cm)
                ^ ibp_bleed ibp_trim      ^ ib_lo             ^ ib_if
                +------------------- bias <-- en, trim[4:0]
@@ -18,64 +21,87 @@ a current that cancels it. A 5-bit trim word sets the error pair's current.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/akemix.toml` on the circuits of this
-revision, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot
-(1.26 V, 85 C, bcs passives), on the schematic: no block is drawn yet. The supply current row is
-taken at 1.2 V and 27 C with each corner's process. The trim code of the two-tone test comes from a
-block run of the transconductor at the same corner (IM3 of the quad's RF current at nine codes), not
-from the model and its trim procedure, which are not built. Rows not met stand in
-`signoff/pending`.
+Every figure below comes from `signoff run signoff/akemix.toml` on the circuits of this revision,
+with gm_ff and quad drawn and simulated as extracted (capacitance only) and the other blocks as
+schematics, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot
+(1.26 V, 85 C, bcs passives). The supply current row is taken at 1.2 V and 27 C with each corner's
+process. The schematic figures come from `make sweep` (runs/code_sweep.txt) and `signoff sim` of the
+row benches with `--schematic`. Rows not met stand in `signoff/pending`.
 
-The noise figure is an estimate from `.noise` with the quad frozen (lo_p - lo_n held at +300 mV),
-because ngspice has no periodic noise analysis. The bench prints the frozen gain beside it (14.6 dB
-at tt) and lists each device's share. It leaves out the switches' own noise, the term of Lecture
-23: Noise in Mixers (contd.), section "Switch Thermal noise", which is not simulated.
+The trim code of the two-tone rows comes from a search of the whole chain over codes 0, 4, ..., 28
+and 31, which passes over codes whose two-tone gain lies more than 3 dB below the best, not from the
+model and its trim procedure, which are not built. The noise figure is an estimate from `.noise` with
+the quad frozen (lo_p - lo_n held at +300 mV), split at the quad: devices ahead of it are taken at the
+lo's sidebands and folded by pi^2/8, devices after it at 2 MHz over a conversion-gain estimate, which
+reads 0.7 to 1.0 dB above the transient gain (runs/noise_attempts.txt). It leaves out the switches'
+own noise during the transitions and the lo buffer's noise.
 
-| figure | limit | value (worst) | corner of the worst | level | bench |
-|---|---|---|---|---|---|
-| conversion gain, whole circuit from enable, code 16 | at least 8 dB | 8.43 dB | tt | schematic | mixer |
-| conversion gain | at least 8 dB | 8.11 dB (8.43 tt, 8.98 ss_cold) | ff_hot | schematic; the core is not drawn | mixer |
-| IM3 after trim, two 40 mV tones | at most -45 dBc | -45.25 dBc (-46.91 tt, -45.71 ff_hot) | ss_cold | schematic, code from the block run | twotone |
-| IM3 after trim at typical (stretch) | at most -55 dBc | -46.91 dBc, missed | tt | schematic | twotone |
-| IM3 improvement over code 16 (stretch) | at least 10 dB | 1.16 dB, missed | tt | schematic | twotone |
-| trim code | 4 to 27 | not measured (no model); the block run picks 0 at every corner | | schematic block run | twotone |
-| input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 39.8 nV/rtHz (34.3 tt, 29.4 ss_cold), missed | ff_hot | schematic | noise |
-| supply current at 1.2 V, 27 C | at most 5.4 mA | 3.85 mA (3.06 tt) | ff process | schematic | supply |
-| enable settling | at most 500 ns | 254 ns (139 tt) | ss_cold | schematic | startup |
-| settling after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 11.4 ns | tt | schematic | startup |
-| model against transistor gain | at most 1 dB | not measured, no model | | | |
-| trim logic bench, reset test, slack, routing | | not built | | | |
+| figure | limit | extracted core: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | bench |
+|---|---|---|---|---|
+| conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.06, missed | 8.67 | mixer |
+| conversion gain at the trimmed code | at least 8 dB | 7.11 / 7.26 / 6.80, missed | 8.70 / 8.82 / 8.29 | twotone |
+| trimmed code (whole-chain search) | | 16 / 24 / 8 | 16 / 24 / 8 | twotone |
+| IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -48.39 / -47.07 / -48.52 | -47.18 / -46.12 / -47.47 | twotone |
+| IM3 - 2G at the trimmed code (design figure) | | -62.07 / -60.99 / -61.64 | -64.04 / -63.17 / -63.58 | twotone |
+| IM3 at typical (stretch) | at most -55 dBc | -48.39, missed | -47.18 | twotone |
+| IM3 improvement over code 16 (stretch) | at least 10 dB | 0 (the search picks code 16), missed | 0 | twotone |
+| input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.76 / 7.96 / 9.16 | 8.40 / 7.56 / 8.86 | noise |
+| supply current at 1.2 V, 27 C (tt / ss / ff process) | at most 5.4 mA | 4.98 / 4.10 / 6.20, missed at ff | 4.99 / 4.10 / 6.20 | supply |
+| enable settling | at most 500 ns | 168 / 309 / 157 | 148 / 250 / 139 | startup |
+| settling after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 28 / 1486 / 10, missed at ss_cold (1 ms ramp) | 9 / 13 / 4 | startup |
+| trim code on the model, model against transistor gain, trim logic, slack, routing | | not built | | |
+
+The drawn cells pass their own configurations: quad (rf_share, at least -0.3 dB) and gm_ff (gm_rf,
+at least 4.3 mS at 2.45 GHz), each with the kit's DRC, LVS and the extracted netlist, and LU.b and the
+wide-metal spacing measured by tools/rules.py. The conversion gain is missed because the extracted
+core loses about 1.5 dB to the wiring of the out nodes and of the correction path and to the
+coupling capacitors' own plates (runs/extracted_gain_attempts.txt).
+
+![gm_ff](layout/gm_ff.png)
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, ngspice with the IHP SG13G2 models under
-`$PDK_ROOT`, Python 3 with numpy, pytest and GNU make. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
-`signoff/pending`.
+The project needs the sign-off command `signoff`, which judges every figure below, ngspice with
+the IHP SG13G2 models under `$PDK_ROOT`, KLayout with its Python module, Python 3 with numpy and
+pytest, and GNU make. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which
+`make test` prints at the end.
 
-On a fresh machine two commands do all the set-up and the work. The first runs the whole mixer at
-tt and prints its gain and IM3, the second passes the tests:
+On a fresh machine the first command runs the whole mixer once at tt and trim code 16, from enable,
+and prints its gain and two-tone IM3 in about two minutes. It exits 0 when the function row is met.
+The second command installs what the tests use and runs the test command:
 
     make mixer
     bash .ci/run
 
-`.ci/run` installs what the tests import (make from Debian, pytest and numpy from PyPI) and runs
-the test command, which runs pytest, then `signoff run` on each configuration in `signoff/`, then
-prints the pending list:
+The test command runs the tests of the project's own measurements, builds the drawn core from its
+scripts, measures LU.b and the wide-metal spacing on it, then runs `signoff run` on each
+configuration in `signoff/` and prints the pending list:
 
     make test
 
-`make rf-null` repeats the block run of IM3 against the trim code at tt and writes
-`runs/rf_null_tt.txt`.
+Longer runs are make targets that write a record under `runs/`, each from `signoff sim` on the
+schematic. For this revision runs/code_sweep.txt is recorded, and the headroom table, the corner
+crossings and the mismatch samples are not yet run on it:
+
+| target | record | what it runs |
+|---|---|---|
+| `make sweep` | runs/code_sweep.txt | whole-chain IM3, gain, quad current and out level against codes 0, 4, ..., 28, 31 at tt, ss_cold and ff_hot |
+| `make headroom` | runs/headroom.txt | stack headroom at the lo crossings, the input's peaks and the IF minimum, codes 4, 16 and 27, three corners |
+| `make crossings` | runs/crossings.txt | each block's bench at the crossings of the supply, temperature, process and passive ranges |
+| `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search, gain, IM3, quad current and out level on 10 fixed-seed mismatch samples at tt |
+| `make blocks` | (printed) | the block benches at one corner (CORNER=tt) |
+| `make layout-pictures` | layout/*.png | the pictures of the drawn cells |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top cell akemix.sp |
-| bench/ | ngspice decks of the specification's rows, the two-tone command bench, block benches in bench/block/ |
-| tools/ | IM3 measurement (im3.py) and the noise share list (noise_shares.py) |
-| tests/ | pytest tests of the measurements |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | KLayout scripts of the drawn core (gm_ff, quad), their shared drawing helpers and pictures |
+| bench/ | ngspice decks of the specification's rows, the two-tone command bench, block benches and record configurations in bench/block/ |
+| tools/ | IM3 measurement (im3.py), noise shares and estimate (noise_shares.py), headroom table (headroom.py), LU.b and wide-metal spacing (rules.py) |
+| tests/ | pytest tests of the measurements, their cases in tests/cases/ with the scripts that write them, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (the mixer, and the drawn quad and gm_ff), the locked limits and the pending list |
 | runs/ | recorded runs |
 | doc/ | design review table and design failures |
