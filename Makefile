@@ -26,10 +26,11 @@ signoff: layout
 setup:
 	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
 
-# the whole mixer once at tt, code 16: gain_db, then two_tone_im3_dbc
+# the whole mixer once at tt, code 16, on the schematic: gain_db, then two_tone_im3_dbc
+# The drawn core is judged as extracted by make test; its extraction would add a minute here.
 mixer: setup
-	@echo "akemix at tt, code 16: enable at 10 ns, 10 mV tone to 400 ns, two 40 mV tones to 560 ns (about two minutes)"
-	signoff sim signoff/akemix.toml mixer --corner tt
+	@echo "akemix at tt, code 16, schematic: enable at 10 ns, 10 mV tone to 400 ns, two 40 mV tones to 560 ns (about two minutes)"
+	signoff sim signoff/akemix.toml mixer --corner tt --schematic
 
 blocks:
 	signoff sim bench/block/blocks.toml bias_block lo_buf_block if_buf_block gm_ff_block --corner $(or $(CORNER),tt)

@@ -68,8 +68,10 @@ SIGNOFF OPEN means that everything that failed stands on the pending list `signo
 `make test` prints at the end.
 
 On a fresh machine the first command runs the whole mixer once at tt and trim code 16, from enable,
-and prints its gain and two-tone IM3 in about two minutes. It exits 0 when the function row is met.
-The second command installs what the tests use and runs the test command:
+on the schematic of every block, and prints its gain and two-tone IM3 in about two minutes. It
+exits 0 when the gain meets the function row (8.67 dB against 8). The drawn core, simulated as
+extracted, misses that row (7.06 dB), which `make test` reports. The second command installs what
+the tests use and runs the test command:
 
     make mixer
     bash .ci/run
