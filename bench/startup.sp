@@ -118,6 +118,10 @@ foreach ramp 1e-6 2e-5 1e-3
     let x = $d
     let bad = abs(x - final[k]) gt 0.05*abs(final[k])
     let t = vecmax(time*bad)
+    if t > ramp_end
+      let late_ns = (t - ramp_end)*1e9
+      echo "$d last outside 5 % $&late_ns ns after the $ramp s ramp"
+    end
     if t > last
       let last = t
     end

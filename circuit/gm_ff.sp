@@ -26,11 +26,13 @@ xcerr ib_err vss cap_cmim w=26u l=26u
 xcc5 c g5 cap_cmim w=36u l=36u
 xcc6 d g6 cap_cmim w=36u l=36u
 
-* gate bias, 1 Mohm
-* M5-M6 gate leakage is about 2 pA, so the bias path must stay well below a gigaohm, and with 2 pF
-* the gates follow a 1 ms supply ramp to within a few mV.
-xrb5 g5 ib_err vss rhigh w=0.5u l=338u
-xrb6 g6 ib_err vss rhigh w=0.5u l=338u
+* gate bias, 250 kohm
+* A supply ramp drives the coupling capacitors' current through these, so the gates sit above
+* their bias by i r at the end of the ramp. At 1 Mohm that was 3 mV after a 1 ms ramp, and the
+* quad current stayed more than 5 % high for 1.5 us. Their noise reaches the IF only at the lo's
+* sidebands, where the 2 pF shorts it to the sense nodes.
+xrb5 g5 ib_err vss rhigh w=0.5u l=84.5u
+xrb6 g6 ib_err vss rhigh w=0.5u l=84.5u
 
 * pre holds the gates at their bias while the sense nodes settle
 * The bias sits 0.65 to 0.71 V up, too high for an nmos switch alone at 1.14 V, so the switches

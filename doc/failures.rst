@@ -231,6 +231,13 @@ Error-pair gates upset after a supply ramp
    With a 2 Mohm bias a 1 ms ramp still left the error pair 5% off for 970 ns after the ramp at
    ss_cold, so the bias is 1 Mohm, which follows slow ramps to within a few mV.
 
+Quad current 7.6% high after a 1 ms ramp (ss_cold, extracted core)
+   Once the start-up bench read the quad current through the loads, the 1 ms ramp at ss_cold left
+   it outside 5% for 1486 ns. The sense nodes rise with the supply, and the 2 nA that the coupling
+   capacitors pass held each error-pair gate 3.1 mV above its bias at the end of the ramp, decaying
+   with about 4 us. The bias resistors are now 250 kohm (0.8 mV), and the figure is 33 ns, set by
+   the 1 us ramp.
+
 Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises
    with vdd. A second one, an rhigh divider against a weak PMOS, tripped between 0.55 and 1.2 V over
@@ -244,6 +251,15 @@ Reference 33% low at ss_cold and 42% high at ff_hot
    span -15% to +23%. The quad switches went to 7u/0.13u, which lowers the out node by about 15 mV,
    and the error devices and fixed bleeds to even finger counts, which trims their drain
    capacitance. The gain margin at ff_hot is about 0.1 dB.
+
+Supply current 6.20 mA with ff devices and bcs passives (limit 5.4)
+   Every current follows the reference, which runs 1.23 times its typical value there, 1.16 of it
+   from rsil's bcs spread and the rest from the beta multiplier's moderate inversion. gm_ff draws
+   70% of the supply. A weak-inversion reference core gave 6.05 mA. Adding a 720 uA lo tail and
+   10-unit if sinks gave 5.69 mA and -46.11 dBc at tt, and a 560 uA tail with 8-unit sinks 5.42 mA
+   with -45.32 dBc and 8.30 dB. None of the three is in the circuits. The row stays pending, since
+   the reference would have to stay within 1.07 of typical with resistors that spread 10 to 16%
+   (runs/supply_current_attempts.txt).
 
 ib_err and ibp_trim apart by 4.7% (ss_cold)
    The level-shift diode in the reference leaves the PMOS side 0.28 V of V_SD at ss_cold. Open.

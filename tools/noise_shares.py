@@ -25,7 +25,7 @@ SIDES = [
     ("ahead", r"xbias\.(xmgm|xmerr\d?|xmbleedc?|xmtrim\d?c?|xmgp\d(n|p|off)|xmgn\d(off)?|xmt\d[np]|xm(gm|err|bleed|trim)off)"),
     ("after", r"rload|xquad\..+|xif\..+|xbias\.xmif(off)?"),
     ("left out", r"rlo[pn]|xlo\..+|xbias\.xmlo(off)?"),
-    ("both", r"xbias\.(xm1c?|xm[234]|xrdegen|xmlift|xmcasd?|xm[pn]boff|xmkick\w*|xmen[np]|xmstack\w*|xmlow\w*"
+    ("both", r"xbias\.(xm1c?|xm[234]|xrdegen|xmcasd?|xm[pn]boff|xmkick\w*|xmen[np]|xmstack\w*|xmlow\w*"
              r"|xmcore\w+|xccoreoff|xcslew|xrslew|xmrd[np]\d|xmrst[np]|xmramp\w+|xrramp|xcramp|xmi\d[np])"),
 ]
 

@@ -83,10 +83,8 @@ let vstack = v(xdc.xdut.stack)
 let vkick = v(xdc.xdut.kick)
 let vnlow = v(xdc.xdut.nlow)
 let vncas = v(xdc.xdut.ncas)
-let vlift = v(xdc.xdut.lift)
 echo "v_nlow = $&vnlow"
 echo "v_ncas = $&vncas"
-echo "v_lift = $&vlift"
 let vgm = v(xdc.gm)
 let verr = v(xdc.err)
 let vtrim = v(xdc.trim)
@@ -207,7 +205,8 @@ echo "ramp1u_pre_end_ns = $&ramp1u_pre_end_ns"
 * 20 us and 1 ms ramps
 save i(v.xr20u.vgm) i(v.xr20u.vlo) i(v.xr20u.vif) i(v.xr20u.verr) i(v.xr20u.vbleed) i(v.xr20u.vtrim) v(pre_r20u)
 save i(v.xr1m.vgm) i(v.xr1m.vlo) i(v.xr1m.vif) i(v.xr1m.verr) i(v.xr1m.vbleed) i(v.xr1m.vtrim) v(pre_r1m)
-tran 10n 1.004m 0 100n
+* a 100 ns step stopped with 'timestep too small' on the 20 us ramp's enable inverter at tt
+tran 10n 1.004m 0 20n
 let n = length(time) - 1
 let last = 0
 foreach out vgm vlo vif verr vbleed vtrim
