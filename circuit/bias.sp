@@ -50,8 +50,10 @@ xmkick pbias kick nbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 * coreoff is high while disabled and falls once the core conducts. kick is held low while
 * disabled, so ready pulsed at the enable edge when it sat in the ready gate. The 2 pF makes
 * ready wait out the start-up overshoot of the core, during which low rises for tens of ns.
+* The sense is two reference units. With one, the pull-up nearly matched it at ff, 1.26 V and 85 C,
+* and pre ended 1.4 us after enable with wcs passives.
 xmcoreup coreoff vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
-xmcoresense coreoff nbias vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmcoresense coreoff nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
 xccoreoff coreoff vss cap_cmim w=36u l=36u
 
 * supply detector

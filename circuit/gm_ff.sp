@@ -26,13 +26,15 @@ xcerr ib_err vss cap_cmim w=26u l=26u
 xcc5 c g5 cap_cmim w=36u l=36u
 xcc6 d g6 cap_cmim w=36u l=36u
 
-* gate bias, 250 kohm
-* A supply ramp drives the coupling capacitors' current through these, so the gates sit above
-* their bias by i r at the end of the ramp. At 1 Mohm that was 3 mV after a 1 ms ramp, and the
-* quad current stayed more than 5 % high for 1.5 us. Their noise reaches the IF only at the lo's
-* sidebands, where the 2 pF shorts it to the sense nodes.
-xrb5 g5 ib_err vss rhigh w=0.5u l=84.5u
-xrb6 g6 ib_err vss rhigh w=0.5u l=84.5u
+* gate bias, 100 kohm
+* The gates keep what they held when pre opens and then relax to the bias with this and the 2 pF.
+* At ss_cold they held 3 mV more than the settled bias, and with 250 kohm the quad current took
+* 680 ns from enable to come within 5 %. A supply ramp also drives the capacitors' current
+* through these. Their noise reaches the IF only at the lo's sidebands, where the 2 pF shorts it
+* to the sense nodes. Lower values cost IM3, because the gates then lose the tones' difference
+* frequency (0.2 to 0.7 dB at 100 kohm against 1 Mohm, over the three corners).
+xrb5 g5 ib_err vss rhigh w=0.5u l=33.8u
+xrb6 g6 ib_err vss rhigh w=0.5u l=33.8u
 
 * pre holds the gates at their bias while the sense nodes settle
 * The bias sits 0.65 to 0.71 V up, too high for an nmos switch alone at 1.14 V, so the switches

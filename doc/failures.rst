@@ -109,24 +109,14 @@ False IM3 branch at the ends of the code range (ss_cold, ff_hot)
    the switches' V_DS (codes above 20 at ff_hot), the tones collapse and IM3 in dBc falls again, to
    -41.1 dBc at code 0 at ss_cold with -1.7 dB of gain and -43.9 dBc at code 31 at ff_hot with 1.0 dB.
    Both stay above the true minimum, so the search is not misled at these corners, but a search must
-   reject codes whose gain has collapsed. Open.
-
-Supply current 6.2 mA with ff devices (1.2 V, 27 C)
-   The 2.4 times larger transconductor that met the noise row draws 4.99 mA at tt, and its
-   resistor-degenerated pair follows the reference current, which runs about 23% high with ff devices
-   and bcs passives. Open.
+   reject codes whose gain has collapsed. twotone now passes over codes whose two-tone gain lies
+   more than 3 dB below the best code's.
 
 pre held for more than 5 us after a fast supply ramp (all corners)
    The startup bench reports that pre ends 5 us or more after the end of a 1 us ramp, and 3 to 5 us
    or more after a 20 us ramp, while every bias current is within 5% within 14 ns. The slew detector's
    2 pF into 10 Mohm decays for tens of microseconds after a fast ramp and holds the timer in reset,
    so the error-pair gates stay tied to their bias and the correction is off for that time. Open.
-
-Quad current 1.5 us late after a 1 ms supply ramp (ss_cold, extracted core)
-   The startup bench reads the quad current through the loads, because the extracted core renumbers
-   its devices. That current, a small difference of the pair's, error pair's and bleeds' currents,
-   stays outside 5% for 1486 ns after the end of the 1 ms ramp at ss_cold, against 28 ns at tt and
-   10 ns at ff_hot. Open.
 
 Quad switch width (tt, ss_cold, ff_hot)
    Switches of 8.5 to 10 um improved IM3 - 2G by 0.9 dB at tt and 1.8 dB at ss_cold, but cost 2.4 dB
@@ -235,8 +225,32 @@ Quad current 7.6% high after a 1 ms ramp (ss_cold, extracted core)
    Once the start-up bench read the quad current through the loads, the 1 ms ramp at ss_cold left
    it outside 5% for 1486 ns. The sense nodes rise with the supply, and the 2 nA that the coupling
    capacitors pass held each error-pair gate 3.1 mV above its bias at the end of the ramp, decaying
-   with about 4 us. The bias resistors are now 250 kohm (0.8 mV), and the figure is 33 ns, set by
-   the 1 us ramp.
+   with about 4 us. With 250 kohm bias resistors the ramp figure was 33 ns, set by the 1 us ramp.
+
+Enable settling at ss_cold read from a failed operating point
+   With enable low the bias lines float, and at ss_cold the start-up bench's initial operating point
+   failed over to a transient one. Its supply ramp charged the slew detector, which held pre high for
+   the whole 3 us, so the error-pair gates stayed tied to their bias and the quad current settled in
+   309 ns. With ``.option rshunt=1e12`` the operating point converges. pre then ends 298 ns after
+   enable, and the gates, which still held 3 mV more than the settled bias, relax with the bias
+   resistors and the 2 pF. The quad current came within 5% 662 ns after enable with 250 kohm,
+   466 ns with 100 kohm and 417 ns with 60 kohm (scratch runs of the bench at ss_cold on the
+   extracted core). The resistors are 100 kohm, giving 475 ns in the bench. Lower values cost IM3,
+   because the gates then lose the tones' difference frequency: against 1 Mohm, 100 kohm costs 0.4,
+   0.2 and 0.7 dB at tt, ss_cold and ff_hot at the trimmed codes, and 60 kohm 0.6, 0.4 and 0.9 dB.
+
+pre ended 1.4 us after enable at ff, 1.26 V, 85 C, wcs passives (crossing)
+   The bias block bench at the crossings showed the core sense nearly matched by its pull-up there,
+   so coreoff fell slowly and ready came late (pre 1407 ns after enable, 350 to 665 ns at the other
+   crossings). The sense device is now two reference units, and pre ends 284 ns after enable there
+   (runs/crossings.txt).
+
+Trim reference out of regulation at high codes
+   The stability bench showed that gt reaches ground at code 20 at ss_cold and near code 25 at tt,
+   after which xmpt carries only what xrpt allows, the DAC output falls into triode and the code
+   bleed stops following the code. At ss_cold the search picks code 24, inside that region, so the
+   steps above code 20 all reach the quad. The rows are met there. A wider xmpt with xrpt rescaled
+   to keep its ratio to the code bleeds is the likely fix, and changes the drawn core. Open.
 
 Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises
@@ -262,4 +276,5 @@ Supply current 6.20 mA with ff devices and bcs passives (limit 5.4)
    (runs/supply_current_attempts.txt).
 
 ib_err and ibp_trim apart by 4.7% (ss_cold)
-   The level-shift diode in the reference leaves the PMOS side 0.28 V of V_SD at ss_cold. Open.
+   The level-shift diode in the reference left the PMOS side 0.28 V of V_SD at ss_cold. It is
+   removed, and the outputs now track within 0.9% at the three corners and 1.4% at the crossings.

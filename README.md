@@ -25,8 +25,10 @@ Every figure below comes from `signoff run signoff/akemix.toml` on the circuits 
 with gm_ff and quad drawn and simulated as extracted (capacitance only) and the other blocks as
 schematics, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot
 (1.26 V, 85 C, bcs passives). The supply current row is taken at 1.2 V and 27 C with each corner's
-process. The schematic figures come from `make sweep` (runs/code_sweep.txt) and `signoff sim` of the
-row benches with `--schematic`. Rows not met stand in `signoff/pending`.
+process. The schematic figures come from `make sweep` (runs/code_sweep.txt), `make mixer` and
+`signoff sim` of the row benches with `--schematic`. The stability rows are the project's own,
+and the reference loop gain is the same on both because the reference is not drawn. Rows not met
+stand in `signoff/pending`.
 
 The trim code of the two-tone rows comes from a search of the whole chain over codes 0, 4, ..., 28
 and 31, which passes over codes whose two-tone gain lies more than 3 dB below the best, not from the
@@ -38,17 +40,19 @@ own noise during the transitions and the lo buffer's noise.
 
 | figure | limit | extracted core: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | bench |
 |---|---|---|---|---|
-| conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.06, missed | 8.67 | mixer |
-| conversion gain at the trimmed code | at least 8 dB | 7.11 / 7.26 / 6.80, missed | 8.70 / 8.82 / 8.29 | twotone |
+| conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.20, missed | 8.78 | mixer |
+| conversion gain at the trimmed code | at least 8 dB | 7.23 / 7.41 / 6.88, missed | 8.80 / 8.94 / 8.36 | twotone |
 | trimmed code (whole-chain search) | | 16 / 24 / 8 | 16 / 24 / 8 | twotone |
-| IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -48.39 / -47.07 / -48.52 | -47.18 / -46.12 / -47.47 | twotone |
-| IM3 - 2G at the trimmed code (design figure) | | -62.07 / -60.99 / -61.64 | -64.04 / -63.17 / -63.58 | twotone |
-| IM3 at typical (stretch) | at most -55 dBc | -48.39, missed | -47.18 | twotone |
+| IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -47.55 / -46.50 / -47.53 | -46.77 / -45.88 / -46.73 | twotone |
+| IM3 - 2G at the trimmed code (design figure) | | -61.46 / -60.72 / -60.82 | -63.82 / -63.17 / -62.96 | twotone |
+| IM3 at typical (stretch) | at most -55 dBc | -47.55, missed | -46.77 | twotone |
 | IM3 improvement over code 16 (stretch) | at least 10 dB | 0 (the search picks code 16), missed | 0 | twotone |
-| input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.76 / 7.96 / 9.16 | 8.40 / 7.56 / 8.86 | noise |
-| supply current at 1.2 V, 27 C (tt / ss / ff process) | at most 5.4 mA | 4.98 / 4.10 / 6.20, missed at ff | 4.99 / 4.10 / 6.20 | supply |
-| enable settling | at most 500 ns | 168 / 309 / 157 | 148 / 250 / 139 | startup |
-| settling after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 28 / 1486 / 10, missed at ss_cold (1 ms ramp) | 9 / 13 / 4 | startup |
+| input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.71 / 7.91 / 9.12 | 8.37 / 7.53 / 8.84 | noise |
+| supply current at 1.2 V, 27 C (tt / ss / ff process) | at most 5.4 mA | 4.98 / 4.09 / 6.20, missed at ff | 4.98 / 4.10 / 6.20 | supply |
+| enable settling | at most 500 ns | 168 / 475 / 157 | 167 / 481 / 156 | startup |
+| settling after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 28 / 33 / 10 | 26 / 32 / 10 | startup |
+| step overshoot of the bleed, trim and reference loops (project's limit) | at most 20 % | 0.27 / 7.88 / 0.12, 1.61 / 3.59 / 0.79, 1.65 / 5.83 / 1.15 | 0.29 / 3.64 / 0.13, 1.61 / 3.50 / 0.80, 1.65 / 5.76 / 1.15 | stability |
+| reference loop gain (project's limit) | at most 0.7 | 0.515 / 0.514 / 0.521 | 0.515 / 0.514 / 0.521 | stability |
 | trim code on the model, model against transistor gain, trim logic, slack, routing | | not built | | |
 
 The drawn cells pass their own configurations: quad (rf_share, at least -0.3 dB) and gm_ff (gm_rf,
@@ -69,8 +73,8 @@ SIGNOFF OPEN means that everything that failed stands on the pending list `signo
 
 On a fresh machine the first command runs the whole mixer once at tt and trim code 16, from enable,
 on the schematic of every block, and prints its gain and two-tone IM3 in about two minutes. It
-exits 0 when the gain meets the function row (8.67 dB against 8). The drawn core, simulated as
-extracted, misses that row (7.06 dB), which `make test` reports. The second command installs what
+exits 0 when the gain meets the function row (8.78 dB against 8). The drawn core, simulated as
+extracted, misses that row (7.20 dB), which `make test` reports. The second command installs what
 the tests use and runs the test command:
 
     make mixer
@@ -83,8 +87,8 @@ configuration in `signoff/` and prints the pending list:
     make test
 
 Longer runs are make targets that write a record under `runs/`, each from `signoff sim` on the
-schematic. For this revision runs/code_sweep.txt is recorded, and the headroom table, the corner
-crossings and the mismatch samples are not yet run on it:
+schematic, and each recorded on this revision. In the headroom table the tail column is the
+pair's source node, which sits on its degeneration resistors.
 
 | target | record | what it runs |
 |---|---|---|
@@ -92,6 +96,13 @@ crossings and the mismatch samples are not yet run on it:
 | `make headroom` | runs/headroom.txt | stack headroom at the lo crossings, the input's peaks and the IF minimum, codes 4, 16 and 27, three corners |
 | `make crossings` | runs/crossings.txt | each block's bench at the crossings of the supply, temperature, process and passive ranges |
 | `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search, gain, IM3, quad current and out level on 10 fixed-seed mismatch samples at tt |
+| `make stability` | runs/stability.txt | step and AC response of the bleed and trim references and the reference loop, three corners |
+
+On the 10 mismatch samples the search picks codes 8 to 24, with gain from 8.52 to 9.18 dB and IM3
+from -47.32 to -45.84 dBc on the schematic. At the crossings every block works. The bias block's
+pre had ended 1.4 us after enable at ff, 1.26 V, 85 C and wcs passives, which the core sense now
+brings to 284 ns. The stability record notes that the trim reference leaves regulation above
+code 20 at ss_cold and near code 25 at tt, which doc/failures.rst keeps open.
 | `make blocks` | (printed) | the block benches at one corner (CORNER=tt) |
 | `make layout-pictures` | layout/*.png | the pictures of the drawn cells |
 
