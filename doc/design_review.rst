@@ -176,7 +176,8 @@ was read once more. The gain row is now taken at the trimmed code, which is stri
      - The quad limits the chain, so IM3 tracks the gain.
      - Leaves no margin
      - Resistor degeneration in place of the tails, lower lo levels, 20 um switches and rsil loads
-       bring IM3 - 2G at the trimmed code near -64 dBc on the schematic.
+       bring IM3 - 2G at the trimmed code to -63.82, -63.17 and -62.96 dBc at tt, ss_cold and
+       ff_hot on the schematic, short of the plan's -64 dBc (open, in the failure notes).
      - twotone prints im3_2g_dbc at every corner
    * - 16
      - The noise bench counted the transconductor's 2 MHz flicker noise and divided by the frozen gain.

@@ -124,6 +124,16 @@ Quad switch width (tt, ss_cold, ff_hot)
    gate levels cost V_GS at once. The switches stayed 7 um in that attempt
    (runs/quad_term_attempt1.txt).
 
+Design targets at the trimmed code (schematic)
+   The plan's targets for the schematic are IM3 - 2G of -64 dBc or less, IM3 of -47 dBc or less and
+   gain within 8.5 to 9.3 dB at the trimmed code at every corner. On this revision the whole-chain
+   search gives IM3 - 2G of -63.82, -63.17 and -62.96 dBc, IM3 of -46.77, -45.88 and -46.73 dBc, and
+   8.80, 8.94 and 8.36 dB at tt, ss_cold and ff_hot (runs/code_sweep.txt). The steps that reached
+   -64.0 dBc at tt were the low-noise scale, 20 um switches, rsil loads and lower lo levels
+   (runs/low_noise_trim_attempts.txt); the 100 kohm error-pair gate bias then cost 0.2 to 0.7 dB.
+   Wider switches (runs/quad_term_attempt1.txt) trade ss_cold against ff_hot. The locked limits
+   (8 dB, -45 dBc) are met on the schematic at every corner; the targets are missed. Open.
+
 Noise
 -----
 
