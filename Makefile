@@ -49,7 +49,7 @@ headroom:
 stability:
 	mkdir -p build
 	signoff sim signoff/akemix.toml stability --schematic --corner $(CORNERS) -j 3 --out build/stability > build/stability.log
-	for log in build/stability/spec/stability/*/run.log; do grep -H '^note:' $$log; done > build/stability/notes.txt || true
+	for log in build/stability/spec/stability/*/run.log; do [ -f $$log ] || exit 1; grep -H '^note:' $$log || true; done > build/stability/notes.txt
 	$(call RECORD,signoff sim signoff/akemix.toml stability,schematic,build/stability.log build/stability/notes.txt) > runs/stability.txt
 
 crossings:

@@ -17,8 +17,9 @@ rlon losn lo_n 25
 
 .include circuit/akemix.sp
 
-* With enable low the bias lines float, and at ss_cold the initial operating point failed over to a
-* transient one, whose supply ramp charged the slew detector and held pre for microseconds.
+* With enable low the nodes between off devices (the DAC's low sides, the ready gate's series
+* stack, the sense nodes) have no dc path, and at ss_cold the initial operating point failed over
+* to a transient one, whose supply ramp charged the slew detector and held pre for microseconds.
 .option rshunt=1e12
 xdut vdd 0 rf_p rf_n rf_cm lo_p lo_n lo_cm if_p if_n en trim0 trim1 trim2 trim3 trim4 akemix
 rload if_p if_n 10k

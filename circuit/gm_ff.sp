@@ -31,8 +31,9 @@ xcc6 d g6 cap_cmim w=36u l=36u
 * At ss_cold they held 3 mV more than the settled bias, and with 250 kohm the quad current took
 * 662 ns from enable to come within 5 % on the extracted core. A supply ramp also drives the
 * capacitors' current through these. Their noise reaches the IF only at the lo's sidebands,
-* where the 2 pF shorts it to the sense nodes. Lower values cost IM3, because the gates then lose the tones' difference
-* frequency (0.2 to 0.7 dB at 100 kohm against 1 Mohm, over the three corners).
+* where the 2 pF shorts it to the sense nodes. Lower values cost IM3, because the gates then lose
+* the tones' difference frequency (0.2 to 0.7 dB at 100 kohm against 1 Mohm, over the three
+* corners).
 xrb5 g5 ib_err vss rhigh w=0.5u l=33.8u
 xrb6 g6 ib_err vss rhigh w=0.5u l=33.8u
 

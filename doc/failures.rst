@@ -97,7 +97,7 @@ Trim through the quad's current on the first cut's scale
 DAC outputs 4.7% apart at ss_cold
    The level-shift diode in the reference left xm3 near its saturation edge, and the nmos outputs ran
    5% low. xm3 now drains into nbias and is 1.5% narrower than xm4, and the outputs agree within 0.9%
-   at every corner in the first cut's bench (bench/block/bias.sp).
+   at the three corners and 1.4% at the crossings (bench/block/bias.sp, runs/crossings.txt).
 
 ready pulsed at the enable edge
    kick is held low while disabled, so ready rose for a moment when enable rose. A node coreoff, high
@@ -238,8 +238,9 @@ Quad current 7.6% high after a 1 ms ramp (ss_cold, extracted core)
    with about 4 us. With 250 kohm bias resistors the ramp figure was 33 ns, set by the 1 us ramp.
 
 Enable settling at ss_cold read from a failed operating point
-   With enable low the bias lines float, and at ss_cold the start-up bench's initial operating point
-   failed over to a transient one. Its supply ramp charged the slew detector, which held pre high for
+   With enable low the nodes between off devices (the DAC's low sides, the ready gate's series
+   stack, the sense nodes) have no dc path, and at ss_cold the start-up bench's initial operating
+   point failed over to a transient one. Its supply ramp charged the slew detector, which held pre high for
    the whole 3 us, so the error-pair gates stayed tied to their bias and the quad current settled in
    309 ns. With ``.option rshunt=1e12`` the operating point converges. pre then ends 298 ns after
    enable, and the gates, which still held 3 mV more than the settled bias, relax with the bias
@@ -284,7 +285,3 @@ Supply current 6.20 mA with ff devices and bcs passives (limit 5.4)
    with -45.32 dBc and 8.30 dB. None of the three is in the circuits. The row stays pending, since
    the reference would have to stay within 1.07 of typical with resistors that spread 10 to 16%
    (runs/supply_current_attempts.txt).
-
-ib_err and ibp_trim apart by 4.7% (ss_cold)
-   The level-shift diode in the reference left the PMOS side 0.28 V of V_SD at ss_cold. It is
-   removed, and the outputs now track within 0.9% at the three corners and 1.4% at the crossings.

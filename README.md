@@ -97,14 +97,14 @@ pair's source node, which sits on its degeneration resistors.
 | `make crossings` | runs/crossings.txt | each block's bench at the crossings of the supply, temperature, process and passive ranges |
 | `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search, gain, IM3, quad current and out level on 10 fixed-seed mismatch samples at tt |
 | `make stability` | runs/stability.txt | step and AC response of the bleed and trim references and the reference loop, three corners |
+| `make blocks` | (printed) | the block benches at one corner (CORNER=tt) |
+| `make layout-pictures` | layout/*.png | the pictures of the drawn cells |
 
 On the 10 mismatch samples the search picks codes 8 to 24, with gain from 8.52 to 9.18 dB and IM3
 from -47.32 to -45.84 dBc on the schematic. At the crossings every block works. The bias block's
 pre had ended 1.4 us after enable at ff, 1.26 V, 85 C and wcs passives, which the core sense now
 brings to 284 ns. The stability record notes that the trim reference leaves regulation above
 code 20 at ss_cold and near code 25 at tt, which doc/failures.rst keeps open.
-| `make blocks` | (printed) | the block benches at one corner (CORNER=tt) |
-| `make layout-pictures` | layout/*.png | the pictures of the drawn cells |
 
 ## Layout of the repository
 
