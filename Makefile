@@ -49,13 +49,13 @@ headroom:
 stability:
 	mkdir -p build
 	signoff sim signoff/akemix.toml stability --schematic --corner $(CORNERS) -j 3 --out build/stability > build/stability.log
-	for log in build/stability/spec/stability/*/run.log; do [ -f $$log ] || exit 1; grep -H '^note:' $$log || true; done > build/stability/notes.txt
-	$(call RECORD,signoff sim signoff/akemix.toml stability,schematic,build/stability.log build/stability/notes.txt) > runs/stability.txt
+	for log in build/stability/spec/stability/*/run.log; do [ -f $$log ] || exit 1; grep -HE '^(code [0-9]+:|note:)' $$log || true; done > build/stability/trim_reference.txt
+	$(call RECORD,signoff sim signoff/akemix.toml stability,schematic,build/stability.log build/stability/trim_reference.txt) > runs/stability.txt
 
 crossings:
 	mkdir -p build
 	signoff sim bench/block/crossings.toml bias_block lo_buf_block if_buf_block gm_ff_block --schematic -j $(or $(JOBS),6) --out build/crossings > build/crossings.log; \
-	status=$$?; for log in build/crossings/spec/*/*/run.log build/crossings/spec/*/*/post.log; do [ -f $$log ] && { echo "$$log"; grep -E '^[a-z][a-z0-9_]* = ' $$log; }; done > build/crossings/figures.txt; \
+	status=$$?; for run in build/crossings/spec/*/*/; do [ -f $${run}run.log ] || { echo "error: no run.log in $$run" >&2; exit 1; }; echo "$${run}run.log"; grep -E '^[a-z][a-z0-9_]* = ' $${run}run.log; done > build/crossings/figures.txt || exit 1; \
 	$(call RECORD,signoff sim bench/block/crossings.toml,schematic,build/crossings.log build/crossings/figures.txt) > runs/crossings.txt; exit $$status
 
 mismatch:

@@ -257,11 +257,15 @@ pre ended 1.4 us after enable at ff, 1.26 V, 85 C, wcs passives (crossing)
    (runs/crossings.txt).
 
 Trim reference out of regulation at high codes
-   The stability bench showed that gt reaches ground at code 20 at ss_cold and near code 25 at tt,
-   after which xmpt carries only what xrpt allows, the DAC output falls into triode and the code
-   bleed stops following the code. At ss_cold the search picks code 24, inside that region, so the
-   steps above code 20 all reach the quad. The rows are met there. A wider xmpt with xrpt rescaled
-   to keep its ratio to the code bleeds is the likely fix, and changes the drawn core. Open.
+   The stability bench reads gt at codes 4, 16, 20, 24 and 27. It reaches ground (0.25 mV) at code
+   20 at ss_cold and falls from 31 mV at code 24 to 5.7 mV at code 27 at tt (runs/stability.txt,
+   schematic, and the same levels within 1 mV on the extracted core in signoff run), after which
+   xmpt carries only what xrpt allows, the DAC output falls into triode and the code bleed stops
+   following the code. Above that code the whole of each step reaches the quad. At ss_cold the quad
+   current rises by 60 uA from code 20 to 24 against 36 uA from code 16 to 20 (runs/code_sweep.txt),
+   and the search picks code 24, inside that region, where the rows are met. A wider xmpt with xrpt
+   rescaled to keep its ratio to the code bleeds is the likely fix, and changes the drawn core.
+   Open.
 
 Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises

@@ -198,10 +198,10 @@ foreach lo 150m 0
   set state = "$&next"
 end
 
-* trim reference at the ends of the search range
+* trim reference over the search range
 * Where gt reaches ground the trim reference can no longer carry the dac current, and the code
 * bleed stops following the code. The loops are judged at code 16 only.
-foreach code 4 27
+foreach code 4 16 20 24 27
   alterparam lo_half = 150m
   alterparam code = $code
   reset

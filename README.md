@@ -103,8 +103,8 @@ pair's source node, which sits on its degeneration resistors.
 On the 10 mismatch samples the search picks codes 8 to 24, with gain from 8.52 to 9.18 dB and IM3
 from -47.32 to -45.84 dBc on the schematic. At the crossings every block works. The bias block's
 pre had ended 1.4 us after enable at ff, 1.26 V, 85 C and wcs passives, which the core sense now
-brings to 284 ns. The stability record notes that the trim reference leaves regulation above
-code 20 at ss_cold and near code 25 at tt, which doc/failures.rst keeps open.
+brings to 284 ns. The stability record notes that the trim reference is out of regulation from
+code 20 at ss_cold and at code 27 at tt, which doc/failures.rst keeps open.
 
 ## Layout of the repository
 
