@@ -9,7 +9,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import im3  # noqa: E402
+import model_parameters  # noqa: E402
+import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -27,6 +30,12 @@ GAIN_TONE_V = 0.01
 # 60 ns of settling, then 100 ns holding whole periods of 10, 20, 30 and 40 MHz
 START = 60e-9
 WINDOW = 100e-9
+STEP = "10p"
+
+# the longer record: 200 ns for the error-pair gates to relax, then four windows at 5 ps steps
+LONG_START = 200e-9
+LONG_WINDOW = 400e-9
+LONG_STEP = "5p"
 
 DECK = """akemix {title}
 .include {header}
@@ -41,7 +50,7 @@ alterparam pair = {pair}
 foreach code {codes}
   alterparam code = $code
   reset
-{probe}  tran 5p 160n 0 10p
+{probe}  tran 5p {stop} 0 {step}
   let if_diff = v(if_p) - v(if_n)
   wrdata {prefix}_$code if_diff
   destroy all
@@ -64,7 +73,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 
 def simulate(name, title, codes, tone, pair, probe=False):
-    deck = DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+    deck = DECK.format(stop=f"{(START + WINDOW) * 1e9:g}n", step=STEP, title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, tone=tone, pair=pair, codes=" ".join(map(str, codes)), prefix=name,
                        probe=PROBE if probe else "", saves=PROBE_SAVES if probe else "")
     path = FOLDER / f"{name}.sp"
@@ -94,24 +103,54 @@ def two_tone_gain(result):
     return im3.decibels(min(result["tone_low_v"], result["tone_high_v"]) / TWO_TONE_V)
 
 
+def model_code(folder):
+    """Code, model gain and the model's table from the production trim procedure."""
+    folder.mkdir(exist_ok=True)
+    try:
+        log, figures = trim.trim(folder)
+    except (model_parameters.BenchError, trim.TrimError) as error:
+        sys.exit(f"error: {error}")
+    return int(figures["code"]), figures, log
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sweep", action="store_true", help="also the 10 mV gain at every searched code")
+    parser.add_argument("--search", action="store_true", help="take the code from a whole-chain search, and show the model's beside it")
+    parser.add_argument("--sweep", action="store_true", help="with --search, also the 10 mV gain at every searched code")
     parser.add_argument("--probe", action="store_true", help="quad current and out level at the lo crossing (schematic only)")
+    parser.add_argument("--long", action="store_true", help="the longer two-tone record: 200 ns of settling, a 400 ns window, 5 ps steps")
     options = parser.parse_args()
+    if options.long:
+        global START, WINDOW, STEP
+        START, WINDOW, STEP = LONG_START, LONG_WINDOW, LONG_STEP
+        print(f"two-tone runs settle for {START * 1e9:.0f} ns and take a {WINDOW * 1e9:.0f} ns window at {STEP} steps")
 
-    # the code is the whole chain's IM3 minimum until the model and its trim procedure exist
-    simulate("search", "two-tone search over the trim code", SEARCH_CODES, TWO_TONE_V, 1)
-    search = {code: measure("search", code, [20e6, 30e6]) for code in SEARCH_CODES}
-    best_gain = max(two_tone_gain(result) for result in search.values())
-    usable = [each for each in SEARCH_CODES if two_tone_gain(search[each]) >= best_gain - COLLAPSE_DB]
-    code = min(usable, key=lambda key: search[key]["im3_dbc"])
+    # the production trim on the model of this corner or sample, from its own block benches
+    code, model, model_log = model_code(FOLDER / "trim" if options.search else FOLDER)
+    print("".join(line for line in model_log.splitlines(True) if not trim.FIGURE_LINE.match(line)), end="")
+    print(f"model_code = {model['code']:.0f}")
+    print(f"model_null_position = {model['null_position']:.3f}")
+    print(f"model_gain_db = {model['model_gain_db']:.3f}")
 
-    gain_codes = SEARCH_CODES if options.sweep else [code]
-    probes = simulate("gain", "conversion gain", gain_codes, GAIN_TONE_V, 0, options.probe)
+    if options.search:
+        codes = SEARCH_CODES
+    elif options.long:
+        codes = [code]
+    else:
+        codes = [code] + ([MID_CODE] if CORNER == "tt" and code != MID_CODE else [])
+    simulate("search", "two-tone runs", codes, TWO_TONE_V, 1)
+    search = {each: measure("search", each, [20e6, 30e6]) for each in codes}
+    if options.search:
+        best_gain = max(two_tone_gain(result) for result in search.values())
+        usable = [each for each in SEARCH_CODES if two_tone_gain(search[each]) >= best_gain - COLLAPSE_DB]
+        code = min(usable, key=lambda key: search[key]["im3_dbc"])
+
+    # the longer record takes IM3 alone, with G40 from the same run
+    gain_codes = SEARCH_CODES if options.sweep else [] if options.long else [code]
+    probes = simulate("gain", "conversion gain", gain_codes, GAIN_TONE_V, 0, options.probe) if gain_codes else {}
     gains = {each: im3.decibels(measure("gain", each, [20e6])["tone_low_v"] / GAIN_TONE_V) for each in gain_codes}
 
-    print(f"whole chain against code at {CORNER} (schematic; IM3 and G40 at two {TWO_TONE_V * 1e3:.0f} mV tones, "
+    print(f"whole chain at {CORNER} on transistors (IM3 and G40 at two {TWO_TONE_V * 1e3:.0f} mV tones, "
           f"G10 at one {GAIN_TONE_V * 1e3:.0f} mV tone)")
     print("  code   IM3 dBc   G40 dB   IM3-2G40 dBc   G10 dB   I_q uA a side   out V at crossing")
     for each, result in search.items():
@@ -119,22 +158,29 @@ def main():
         current, level = (f"{probes[each][0]:8.1f}", f"{probes[each][1]:8.3f}") if each in probes else ("       -", "       -")
         print(f"  {each:4d}  {result['im3_dbc']:8.2f}  {two_tone_gain(result):7.2f}  "
               f"{result['im3_dbc'] - 2 * two_tone_gain(result):13.2f}  {gain_10}  {current:>14s}  {level:>18s}")
-    passed = [each for each in SEARCH_CODES if each not in usable]
-    if passed:
-        print(f"codes passed over, gain more than {COLLAPSE_DB:g} dB below the best: {' '.join(map(str, passed))}")
-    print(f"code taken from the whole-chain search, not from the model: {code}")
+    if options.search:
+        passed = [each for each in SEARCH_CODES if each not in usable]
+        if passed:
+            print(f"codes passed over, gain more than {COLLAPSE_DB:g} dB below the best: {' '.join(map(str, passed))}")
+        print(f"code of the whole-chain search: {code}, code of the trim procedure on the model: {model['code']:.0f} "
+              f"(null at {model['null_position']:.2f})")
+    else:
+        print(f"code taken from the trim procedure on the model: {code}")
 
     # the design figure IM3 - 2G takes the gain at the two-tone level
     im3_dbc = search[code]["im3_dbc"]
     print(f"code = {code}")
-    print(f"gain_db = {gains[code]:.3f}")
+    if code in gains:
+        print(f"gain_db = {gains[code]:.3f}")
     print(f"im3_dbc = {im3_dbc:.3f}")
     print(f"im3_2g_dbc = {im3_dbc - 2 * two_tone_gain(search[code]):.3f}")
+    if code in gains and not options.search:
+        print(f"gain_error_db = {abs(model['model_gain_db'] - gains[code]):.3f}")
     if code in probes:
         print(f"iq_ua = {probes[code][0]:.2f}")
         print(f"out_cross_v = {probes[code][1]:.4f}")
 
-    if CORNER == "tt":
+    if CORNER == "tt" and MID_CODE in search:
         im3_mid = search[MID_CODE]["im3_dbc"]
         print(f"im3_mid_dbc = {im3_mid:.3f}")
         print(f"im3_gain_db = {im3_mid - im3_dbc:.3f}")

@@ -165,8 +165,9 @@ was read once more. The gain row is now taken at the trimmed code, which is stri
      - Blocks the trim rows
      - The code bleed carries 0.4 of an error device's current, so the code moves the quad's current,
        and IM3 against code is V-shaped between the quad's depth and the switches' V_DS. The code is
-       searched on the whole chain.
-     - twotone at every corner; ``make sweep`` (runs/code_sweep.txt)
+       picked by the trim procedure on the model, and the whole chain's own search is recorded beside
+       it.
+     - trim and twotone at every corner; ``make sweep`` (runs/code_sweep.txt)
    * - 14
      - Gain and IM3 were met at different codes.
      - Blocks conv_gain or im3_trimmed
@@ -221,3 +222,17 @@ was read once more. The gain row is now taken at the trimmed code, which is stri
      - Blocks noise at ff_hot
      - 5.4 nV/rtHz ahead of the quad and 2.6 after it at ff_hot on the schematic.
      - noise at ff_hot (ahead_nv, after_nv)
+   * - 24
+     - The model, from block benches, reads too little IM3 at high codes at ss_cold and picked code
+       28 with the one-unit DAC step.
+     - Blocks trim_code at ss_cold
+     - The DAC has 4 fixed units and a 1.25-unit step, with the same current at code 16. The block
+       benches stay as they are after three attempts (runs/trim_code_attempts.txt).
+     - trim at every corner and on 10 samples at tt
+   * - 25
+     - The block benches of one mismatch seed draw different device mismatch from each other and
+       from the whole chain.
+     - Weakens trim_code_mismatch as a check of real parts
+     - Written down in the failure notes; the quad current against code comes from the deck that
+       holds every block in the top cell's order.
+     - trim on 10 samples at tt; ``make mismatch`` for the whole chain

@@ -126,9 +126,11 @@ Quad switch width (tt, ss_cold, ff_hot)
 
 Design targets at the trimmed code (schematic)
    The plan's targets for the schematic are IM3 - 2G of -64 dBc or less, IM3 of -47 dBc or less and
-   gain within 8.5 to 9.3 dB at the trimmed code at every corner. On this revision the whole-chain
-   search gives IM3 - 2G of -63.82, -63.17 and -62.96 dBc, IM3 of -46.77, -45.88 and -46.73 dBc, and
-   8.80, 8.94 and 8.36 dB at tt, ss_cold and ff_hot (runs/code_sweep.txt). The steps that reached
+   gain within 8.5 to 9.3 dB at the trimmed code at every corner. On this revision, at the codes of
+   the trim procedure on the model (20, 24 and 11), the whole chain gives IM3 - 2G of -64.06, -63.40
+   and -63.19 dBc, IM3 of -46.40, -45.97 and -46.62 dBc, and 9.10, 9.01 and 8.53 dB at tt, ss_cold
+   and ff_hot (signoff sim of twotone with --schematic); the whole chain's own search gives -63.61,
+   -63.40 and -63.09 dBc at codes 16, 24 and 12 (runs/code_sweep.txt). The steps that reached
    -64.0 dBc at tt were the low-noise scale, 20 um switches, rsil loads and lower lo levels
    (runs/low_noise_trim_attempts.txt); the 100 kohm error-pair gate bias then cost 0.2 to 0.7 dB.
    Wider switches (runs/quad_term_attempt1.txt) trade ss_cold against ff_hot. The locked limits
@@ -257,15 +259,22 @@ pre ended 1.4 us after enable at ff, 1.26 V, 85 C, wcs passives (crossing)
    (runs/crossings.txt).
 
 Trim reference out of regulation at high codes
-   The stability bench reads gt at codes 4, 16, 20, 24 and 27. It reaches ground (0.25 mV) at code
-   20 at ss_cold and falls from 31 mV at code 24 to 5.7 mV at code 27 at tt (runs/stability.txt,
-   schematic, and the same levels within 1 mV on the extracted core in signoff run), after which
-   xmpt carries only what xrpt allows, the DAC output falls into triode and the code bleed stops
-   following the code. Above that code the whole of each step reaches the quad. At ss_cold the quad
-   current rises by 60 uA from code 20 to 24 against 36 uA from code 16 to 20 (runs/code_sweep.txt),
-   and the search picks code 24, inside that region, where the rows are met. A wider xmpt with xrpt
-   rescaled to keep its ratio to the code bleeds is the likely fix, and changes the drawn core.
-   Open.
+   The stability bench reads gt at codes 4, 16, 20, 24 and 27. With the 1.25-unit DAC step it
+   reaches ground (9 uV) at code 20 at ss_cold and falls from 74 mV at code 20 to 8.5 mV at code 24
+   at tt (runs/stability.txt, schematic), after which xmpt carries only what xrpt allows, the DAC
+   output falls into triode and the code bleed stops following the code. Above that code the whole
+   of each step reaches the quad. The one-unit step had reached ground at the same code at ss_cold
+   and at code 27 at tt. The trim procedure picks code 25 at ss_cold, inside that region, where the
+   rows are met, and the model's block benches carry the same references, so the model sees the
+   same loss of regulation. A wider xmpt with xrpt rescaled to keep its ratio to the code bleeds is
+   the likely fix, and changes the drawn core. Open.
+
+Quad current 4 % off until 850 ns after enable (ss_cold, extracted core)
+   With the DAC's 1.25-unit step, 20 of the 24 units at code 16 come from switched bits, whose
+   gates follow pbias through 0.5u pass gates. At ss_cold pbias leaves the nmos pass barely on, so
+   bit 4's gate lagged by hundreds of ns, ib_err sat 10 mV high when pre ended at 297 ns, and the
+   error-pair gates relaxed from there through 100 kohm and 2 pF (802 ns against 500). The pass
+   gates of bits 2 to 4 are now 1u, 2u and 4u, and ib_err is within 0.5 mV at 300 ns.
 
 Supply detector released the pre timer at 0.45 V
    The first detector compared vdd with the reference current times an rppd resistor, which rises
@@ -289,3 +298,47 @@ Supply current 6.20 mA with ff devices and bcs passives (limit 5.4)
    with -45.32 dBc and 8.30 dB. None of the three is in the circuits. The row stays pending, since
    the reference would have to stay within 1.07 of typical with resistors that spread 10 to 16%
    (runs/supply_current_attempts.txt).
+
+Model and trim procedure
+------------------------
+
+Model's code 28 at ss_cold (extracted core)
+   With 8 fixed units and a one-unit step in the DAC, the trim procedure on the model picked code 28
+   at ss_cold, against the range's top of 27, while the whole chain's minimum lay between codes 24
+   and 28. The model reads 1.5 to 3 dB too little IM3 at codes 28 and 31, where the out node at the
+   lo crossing falls to 0.24 V and M1's transconductance follows the out node's swing, which the
+   block benches, each driven alone, do not see. Three changes to the benches moved no code
+   (runs/trim_code_attempts.txt). The DAC now has 4 fixed units and a 1.25-unit step with the same
+   current at code 16, which brings the corners' minima closer to code 16: the model picks 20, 25
+   and 11 at tt, ss_cold and ff_hot on the extracted core.
+
+Model picks codes above the whole chain at tt and ss_cold (schematic)
+   With the one-unit DAC step the model picked 20 and 28 where the whole-chain search picked 16 and
+   24. With the 1.25-unit step it picks 20, 24 and 11 where the search picks 16, 24 and 12
+   (runs/code_sweep.txt). The tt minimum is flat over four codes, with 0.3 dB between codes 16 and
+   20 on the whole chain, so the offset costs little IM3 but moves the gain at the trimmed code by
+   0.3 dB. It is the same out-node interaction as above.
+
+Block benches of one mismatch sample are not one realisation
+   ngspice draws each device's mismatch in netlist order, so the three decks of the trim bench,
+   which hold different blocks (the whole set with the lo frozen, gm_ff alone, and the quad with
+   lo_buf and if_buf), see different draws of the same seed, and none of them is the draw of the
+   whole chain for that seed. The quad current against code comes from the first deck, whose blocks
+   stand in the top cell's order. The mismatch row of the trim therefore judges the model over ten
+   fixed-seed draws of the block benches, not over the whole chain's samples.
+
+Bias block set the block benches' run time
+   The first quad-chain bench carried the bias block for lo_buf's and if_buf's currents, and took
+   22 s a code on the schematic. The bias block holds three quarters of the devices. The block
+   benches now take the currents that the bias block gives at each code from the first deck, and
+   feed them to the blocks as currents, which takes a code 3.7 s with the same tones to 0.02 %.
+
+Icarus crash on a bench-level real array
+   Passing an element of a real array as the output argument of the tester's task crashed vvp 13.0,
+   and a smaller case ran on with wrong readings. The logic testbench reads into a local real and
+   copies it.
+
+Signed reading port in the stock flow's synthesis
+   Yosys's default reader wrote the signed port of trim_search into the netlist, which OpenROAD's
+   Verilog reader refused (STA-0171). The flow configuration uses the slang frontend, whose netlist
+   an equivalence check matched to the default reader's before layout.

@@ -62,8 +62,12 @@ def check_tones(tones, window):
             raise MeasurementError(f"the lower product 2*{low:g} - {high:g} Hz is not above zero")
 
 
-def bin_amplitudes(time, value, start, window, frequencies):
-    """Peak amplitude of each frequency over [start, start + window), resampled onto a uniform grid."""
+def bin_phasors(time, value, start, window, frequencies):
+    """Peak phasor of each frequency over [start, start + window), a cosine at phase zero being 1.
+
+    The waveform is resampled onto a uniform grid. The phase counts from time zero, not from the
+    window's start.
+    """
     stop = start + window
     tolerance = 1e-9 * window
     if time[0] > start + tolerance or time[-1] < stop - tolerance:
@@ -77,12 +81,17 @@ def bin_amplitudes(time, value, start, window, frequencies):
     grid = start + window * numpy.arange(count) / count
     samples = numpy.interp(grid, time, value)
 
-    amplitudes = []
+    phasors = []
     for frequency in frequencies:
         cycles = round(frequency * window)
-        phase = numpy.exp(-2j * numpy.pi * cycles * numpy.arange(count) / count)
-        amplitudes.append(2 * abs(numpy.dot(samples, phase)) / count)
-    return amplitudes
+        turn = numpy.exp(-2j * numpy.pi * cycles * numpy.arange(count) / count)
+        phasors.append(2 * numpy.dot(samples, turn) / count * numpy.exp(-2j * numpy.pi * frequency * start))
+    return phasors
+
+
+def bin_amplitudes(time, value, start, window, frequencies):
+    """Peak amplitude of each frequency over [start, start + window)."""
+    return [abs(phasor) for phasor in bin_phasors(time, value, start, window, frequencies)]
 
 
 def decibels(ratio):

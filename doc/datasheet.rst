@@ -1,0 +1,290 @@
+akemix datasheet
+================
+
+akemix is a 2.4 GHz double-balanced active receive mixer with production trim, a hard macro for
+the low-IF Bluetooth LE receiver of a wireless microcontroller on IHP SG13G2. It runs from one
+1.2 V supply (1.14 to 1.26 V) with sg13_lv devices, from -40 to 85 C. A degenerated input pair
+with sense fingers drives the quad, and a pseudo-differential error pair, fed from the sense nodes
+through MIM capacitors, adds the current that cancels the pair's gate-source error (feedforward
+error cancellation). A 5-bit trim word sets the error pair's current and, through a code bleed
+that carries part of it, the quad's current. The chain's IM3 then has a minimum against the code
+between the quad's modulation depth and the on switches' V_DS at the IF minimum, and the trim
+places it at each part's process.
+
+.. code-block:: text
+
+    rf_p/rf_n --> gm_ff --out_p/out_n--> quad --ifx_p/ifx_n--> if_buf --> if_p/if_n
+                    ^                      ^                     ^
+                    |                    lo_buf <-- lo_p/lo_n    |
+                    +---------------- bias <-- en, trim[4:0] ---+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+   * - rf_p, rf_n
+     - input
+     - RF input, differential from a 100 ohm source, DC-coupled at rf_cm
+   * - rf_cm
+     - output
+     - common-mode level of the RF input, from a replica of the input pair, for the source's
+       centre tap
+   * - lo_p, lo_n
+     - input
+     - LO, 300 mV peak differential through 25 ohm a side, centred on lo_cm
+   * - lo_cm
+     - output
+     - common-mode level of the LO input
+   * - if_p, if_n
+     - output
+     - differential IF output from source followers, for 1 pF in parallel with 10 kohm
+   * - en
+     - input
+     - enable, active high, CMOS levels
+   * - trim0 to trim4
+     - input
+     - trim code, trim0 the least significant bit, CMOS levels
+
+Operation
+---------
+
+With en low every bias current is off and the error-pair gates are held at their bias. When en
+rises, the self-biased beta-multiplier reference starts through its start-up branch, and the
+start-up pulse pre holds the error-pair gates at their bias for about 200 ns while the sense nodes
+settle. Every bias current is within 5 % of its final value within 500 ns of the enable edge at
+every corner, and within 500 ns of the end of a supply ramp with en held high. The trim code may
+change at any time. A new code settles with the trim reference, in well under a microsecond.
+
+Trim procedure
+--------------
+
+The trim is set once in production at the part's own process. The tester applies two tones of
+40 mV peak differential each at 2.450 and 2.460 GHz with the LO at 2.430 GHz, and takes one IM3
+reading at each code from 0 to 31: the worse of the products at 10 and 40 MHz against the
+neighbouring tone at 20 or 30 MHz. Codes whose two-tone gain lies more than 3 dB below the best
+are passed over, because where the quad starves or its switches lose V_DS the tones collapse and
+IM3 in dBc falls again. The code of the lowest reading among the rest is written to the trim pins.
+The design centres the minimum on code 16 at typical process.
+
+In the test logic the search is made by ``trim_search`` (rtl/trim_search.sv), which steps the code
+from the tester's readings and holds the code of the lowest one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - test clock, 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released in step with clk; code then reads 16
+   * - start
+     - input
+     - one-cycle pulse that starts a search from code 0; ignored during a search
+   * - request
+     - output
+     - high while the search waits for readings
+   * - reading[15:0]
+     - input
+     - signed IM3 reading of the code on the pins, lower is better (for example IM3 in dBc
+       times 64)
+   * - reading_valid
+     - input
+     - one-cycle strobe of a reading; the code steps on the next edge
+   * - code[4:0]
+     - output
+     - trim code, to trim0 to trim4
+   * - done
+     - output
+     - high once a search ends, with code holding the lowest reading's code (the lower code on a
+       tie)
+
+The logic is routed by the kit's stock OpenROAD flow on a 128 um square die with 227 cells and no
+violations, with 12.8 ns of setup slack at the slow library and 0.11 ns of hold slack at the fast
+library, each with a 5 % derate.
+
+Model
+-----
+
+The real-number SystemVerilog model (model/akemix.sv) works on the complex envelope about the LO
+frequency, so a tone at f_LO + f appears at the IF output at f. Its equations are
+
+.. code-block:: text
+
+    i = g1 x + g3 |x|^2 x          transconductor, with its own third-order term
+    u = i + c3 |i|^2 i             quad chain's third-order term
+    y = k u / (1 + j f / f_IF)     conversion to the IF and the IF pole
+
+with g1, g3, c3 and k complex, so that the transconductor's term and the quad chain's term add with
+their phases. The parameters are taken at codes 0, 4, 8, ..., 28 and 31 from block benches of the
+corner (bench/model_parameters.py), and interpolated between them. gm_ff is held at the mean of its
+out node's levels with the LO frozen and at the LO crossing, which gives its Norton current, out
+admittance and third-order term (the latter at codes 0, 16 and 31). The quad with lo_buf and
+if_buf is then driven by that Norton current and admittance, with the quad current of each code,
+and gives c3 and k. The model also carries the supply current of each code and the input-referred
+noise from the noise bench at code 16. It adds that noise at the input when its NOISE_SEED is not
+zero.
+
+Results
+-------
+
+Figures are given at tt / ss_cold / ff_hot. The extracted column simulates gm_ff and quad as
+extracted from their layouts and the other blocks as schematics, and comes from
+``signoff run signoff/akemix.toml`` on this revision, with the settling rows and the gain from
+enable run again by ``signoff sim`` after the DAC's pass gates were widened. The schematic column
+comes from ``signoff sim`` with ``--schematic``, except the gain from enable (``make mixer``, before
+the DAC change). The trim code rows are on the model, whose parameters come from the block benches
+of the same level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 22 20 10
+
+   * - Figure
+     - Limit
+     - Extracted core
+     - Schematic
+     - Bench
+   * - Conversion gain at the trimmed code, 2.45 GHz to 20 MHz, 10 mV tone
+     - at least 8 dB
+     - 7.58 / 7.55 / 7.08 (missed)
+     - 9.10 / 9.01 / 8.53
+     - twotone
+   * - Conversion gain from enable at code 16 (tt)
+     - at least 8 dB
+     - 7.13 (missed)
+     - 8.78
+     - mixer
+   * - IM3 at the trimmed code, two 40 mV tones at 2.450 and 2.460 GHz
+     - at most -45 dBc
+     - -47.38 / -46.49 / -47.49
+     - -46.40 / -45.97 / -46.62
+     - twotone
+   * - Trim code on the model
+     - 4 to 27
+     - 20 / 25 / 11
+     - 20 / 24 / 11
+     - trim
+   * - Trim code on the model, 10 mismatch samples at tt
+     - 4 to 27
+     - 11 to 28 (28 on one sample, missed)
+     - not run
+     - trim
+   * - Model gain against the transistors' at the same code (tt)
+     - within 1 dB
+     - 0.04
+     - 0.15
+     - twotone
+   * - Input-referred noise at 2 MHz, quad frozen (estimate)
+     - at most 10 nV/rtHz
+     - 8.71 / 7.93 / 9.12
+     - 8.37 / 7.53 / 8.84
+     - noise
+   * - Supply current at 1.2 V and 27 C
+     - at most 5.4 mA
+     - 4.96 / 4.09 / 6.17 (missed at ff)
+     - 4.97 / 4.10 / 6.18
+     - supply
+   * - Settling after enable, every bias current within 5 %
+     - at most 500 ns
+     - 171 / 195 / 162
+     - not run
+     - startup
+   * - Settling after supply ramps of 1 us, 20 us and 1 ms
+     - at most 500 ns
+     - 28 / 33 / 10
+     - not run
+     - startup
+   * - IM3 at typical (stretch)
+     - at most -55 dBc
+     - -47.38 (missed)
+     - -46.40
+     - twotone
+   * - IM3 improvement over code 16 at typical (stretch)
+     - at least 10 dB
+     - -0.05 (missed)
+     - -0.26
+     - twotone
+   * - trim_search failed checks, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - not run
+     - logic
+   * - trim_search setup and hold slack, slow and fast libraries, 5 % derate
+     - at least 0 ns
+     - 12.82, 0.11
+     - not run
+     - flow
+   * - trim_search routing violations
+     - 0
+     - 0
+     - not run
+     - flow
+
+Curves
+------
+
+.. figure:: im3_code.png
+
+   IM3 against code at the three corners: lines from the model on the extracted core's block
+   benches (runs/model_records.txt), crosses from whole-chain runs on the schematic
+   (runs/code_sweep.txt). Dots mark the code that the trim procedure picks.
+
+.. figure:: gain_if.png
+
+   Conversion gain against the IF frequency at the trimmed code, from the model
+   (runs/model_records.txt).
+
+.. figure:: noise_shares.png
+
+   The largest input-referred noise shares at tt on the schematic (runs/noise_shares.txt), before
+   the sidebands of the devices ahead of the quad are folded by pi^2/8. Pairs share a bar.
+
+.. figure:: ../layout/gm_ff.png
+
+   The drawn transconductor, gm_ff.
+
+.. figure:: ../layout/quad.png
+
+   The drawn quad.
+
+What was simulated
+------------------
+
+Every figure is from ngspice with the kit's models at the corners tt (1.2 V, 27 C), ss_cold
+(1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 85 C, bcs passives), with junction areas from
+the devices' finger counts and the top cell's estimated wire loads. gm_ff and quad are drawn, and
+their extracted netlists (capacitance only) stand in every run of the sign-off, while bias, lo_buf
+and if_buf stay schematics. The schematic figures come from the same benches with every block as a
+schematic. Transient runs hold no device noise.
+
+The two-tone runs take a 100 ns window after 60 ns of settling. A longer run on the extracted core
+at tt (200 ns of settling, a 400 ns window, 5 ps steps) is recorded in runs/im3_extracted_tt.txt.
+
+The noise figure is an estimate from ``.noise`` with the quad frozen (lo_p - lo_n held at
++300 mV), split at the quad: the devices ahead of it are taken at the LO's sidebands and folded by
+pi^2/8, the devices after it at 2 MHz over a conversion-gain estimate. It leaves out the switches'
+own noise during the transitions and the LO buffer's noise.
+
+The trim code comes from the trim procedure on the model, whose parameters come from the block
+benches of the same corner or mismatch sample. Its mismatch samples are fixed-seed draws of those
+block benches, which ngspice draws in netlist order, so they are not the whole chain's draws of the
+same seed. Records too long for the sign-off use the model: IM3 against code and against level,
+and the gain against the IF frequency, at each corner (runs/model_records.txt).
+
+Not simulated: the LO buffer's and the switches' transition noise, inductance of the wiring,
+the extracted bias, lo_buf and if_buf, and a trimmed part's drift after the trim over temperature
+and supply.

@@ -21,45 +21,56 @@ trim finds it at each part's process.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/akemix.toml` on the circuits of this revision,
-with gm_ff and quad drawn and simulated as extracted (capacitance only) and the other blocks as
-schematics, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot
-(1.26 V, 85 C, bcs passives). The supply current row is taken at 1.2 V and 27 C with each corner's
-process. The schematic figures come from `make sweep` (runs/code_sweep.txt), `make mixer` and
-`signoff sim` of the row benches with `--schematic`. The stability rows are the project's own,
-and the reference loop gain is the same on both because the reference is not drawn. Rows not met
-stand in `signoff/pending`.
+The extracted-core figures below come from `signoff run signoff/akemix.toml` on the circuits of
+this revision, with gm_ff and quad drawn and simulated as extracted (capacitance only) and the
+other blocks as schematics, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives)
+and ff_hot (1.26 V, 85 C, bcs passives). The mixer, start-up and stability rows were run again with
+`signoff sim` after the DAC's pass gates were widened, which changes no operating point. The supply
+current row is taken at 1.2 V and 27 C with each corner's process. The schematic figures come from
+`signoff sim` of the same benches with `--schematic` and from `make sweep` (runs/code_sweep.txt).
+The trim code is picked by the trim procedure on the model, whose parameters come from block
+benches of the same corner or sample. Rows not met stand in `signoff/pending`.
 
-The trim code of the two-tone rows comes from a search of the whole chain over codes 0, 4, ..., 28
-and 31, which passes over codes whose two-tone gain lies more than 3 dB below the best, not from the
-model and its trim procedure, which are not built. The noise figure is an estimate from `.noise` with
-the quad frozen (lo_p - lo_n held at +300 mV), split at the quad: devices ahead of it are taken at the
-lo's sidebands and folded by pi^2/8, devices after it at 2 MHz over a conversion-gain estimate, which
-reads 0.7 to 1.0 dB above the transient gain (runs/noise_attempts.txt). It leaves out the switches'
-own noise during the transitions and the lo buffer's noise.
+The noise figure is an estimate from `.noise` with the quad frozen (lo_p - lo_n held at +300 mV),
+split at the quad: devices ahead of it are taken at the lo's sidebands and folded by pi^2/8,
+devices after it at 2 MHz over a conversion-gain estimate. It leaves out the switches' own noise
+during the transitions and the lo buffer's noise.
 
-| figure | limit | extracted core: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | bench |
-|---|---|---|---|---|
-| conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.20, missed | 8.78 | mixer |
-| conversion gain at the trimmed code | at least 8 dB | 7.23 / 7.41 / 6.88, missed | 8.80 / 8.94 / 8.36 | twotone |
-| trimmed code (whole-chain search) | | 16 / 24 / 8 | 16 / 24 / 8 | twotone |
-| IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -47.55 / -46.50 / -47.53 | -46.77 / -45.88 / -46.73 | twotone |
-| IM3 - 2G at the trimmed code (design figure) | | -61.46 / -60.72 / -60.82 | -63.82 / -63.17 / -62.96 | twotone |
-| IM3 at typical (stretch) | at most -55 dBc | -47.55, missed | -46.77 | twotone |
-| IM3 improvement over code 16 (stretch) | at least 10 dB | 0 (the search picks code 16), missed | 0 | twotone |
-| input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.71 / 7.91 / 9.12 | 8.37 / 7.53 / 8.84 | noise |
-| supply current at 1.2 V, 27 C (tt / ss / ff process) | at most 5.4 mA | 4.98 / 4.09 / 6.20, missed at ff | 4.98 / 4.10 / 6.20 | supply |
-| enable settling | at most 500 ns | 168 / 475 / 157 | 167 / 481 / 156 | startup |
-| settling after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 28 / 33 / 10 | 26 / 32 / 10 | startup |
-| step overshoot of the bleed, trim and reference loops (project's limit) | at most 20 % | 0.27 / 7.88 / 0.12, 1.61 / 3.59 / 0.79, 1.65 / 5.83 / 1.15 | 0.29 / 3.64 / 0.13, 1.61 / 3.50 / 0.80, 1.65 / 5.76 / 1.15 | stability |
-| reference loop gain (project's limit) | at most 0.7 | 0.515 / 0.514 / 0.521 | 0.515 / 0.514 / 0.521 | stability |
-| trim code on the model, model against transistor gain, trim logic, slack, routing | | not built | | |
+| row | figure | limit | extracted core: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | level | bench |
+|---|---|---|---|---|---|---|
+| function_tt | conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.13, missed | 8.78 (make mixer, before the DAC change) | transistors | mixer |
+| conv_gain | conversion gain at the trimmed code, 10 mV tone | at least 8 dB | 7.58 / 7.55 / 7.08, missed | 9.10 / 9.01 / 8.53 | transistors | twotone |
+| trim_code | code of the trim procedure | 4 to 27 | 20 / 25 / 11 | 20 / 24 / 11 | model | trim |
+| trim_code_mismatch | code of the trim procedure, 10 samples at tt | 4 to 27 | 11 to 28, missed on sample 4 | | model | trim |
+| im3_trimmed | IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -47.38 / -46.49 / -47.49 | -46.40 / -45.97 / -46.62 | transistors | twotone |
+| | IM3 - 2G at the trimmed code (design figure) | | -62.01 / -60.99 / -61.17 | -64.06 / -63.40 / -63.19 | transistors | twotone |
+| im3_trimmed_typ | IM3 at typical (stretch) | at most -55 dBc | -47.38, missed | -46.40 | transistors | twotone |
+| trim_improvement | IM3 at code 16 less IM3 at the trimmed code (stretch) | at least 10 dB | -0.05, missed | -0.26 | transistors | twotone |
+| model_gain | model gain less transistor gain at the same code (tt only) | at most 1 dB | 0.04 | 0.15 / 0.16 / 0.17 | model and transistors | twotone |
+| noise | input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.71 / 7.93 / 9.12 | 8.37 / 7.53 / 8.84 | transistors | noise |
+| supply_current | supply current at 1.2 V, 27 C (tt / ss / ff process) | at most 5.4 mA | 4.96 / 4.09 / 6.17, missed at ff | 4.97 / 4.10 / 6.18 | transistors | supply |
+| enable_settling | every bias current within 5 % after enable | at most 500 ns | 171 / 195 / 162 | | transistors | startup |
+| supply_startup | the same after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 28 / 33 / 10 | | transistors | startup |
+| logic_bench | failed checks of trim_search around the model | 0 | 0 | | logic | logic |
+| logic_reset | unknown outputs after reset in Icarus | 0 | 0 | | logic | logic |
+| flow_setup_slack | setup slack, slow and fast libraries, 5 % derate | at least 0 ns | 12.82 | | routed logic | flow |
+| flow_hold_slack | hold slack, slow and fast libraries, 5 % derate | at least 0 ns | 0.11 | | routed logic | flow |
+| flow_route | routing and DRC violations | 0 | 0 | | routed logic | flow |
+| (project) | step overshoot of the bleed, trim and reference loops | at most 20 % | 0.22 / 7.89 / 0.10, 1.52 / 2.83 / 0.73, 2.50 / 10.99 / 1.50 | | transistors | stability |
+| (project) | reference loop gain | at most 0.7 | 0.515 / 0.514 / 0.522 | | transistors | stability |
+
+The extracted-core figures of the mixer, start-up and stability rows come from the runs after the
+pass gates were widened. The model's code is compared with the whole chain's own search in
+runs/code_sweep.txt: on the schematic the whole chain picks 16, 24 and 12 where the model picks 20,
+24 and 11, with 0.3 dB between codes 16 and 20 at tt. The model's gain differs from the
+transistors' by 0.15 to 0.17 dB on the schematic and 0.04 dB on the extracted core at tt.
 
 The drawn cells pass their own configurations: quad (rf_share, at least -0.3 dB) and gm_ff (gm_rf,
 at least 4.3 mS at 2.45 GHz), each with the kit's DRC, LVS and the extracted netlist, and LU.b and the
 wide-metal spacing measured by tools/rules.py. The conversion gain is missed because the extracted
 core loses about 1.5 dB to the wiring of the out nodes and of the correction path and to the
-coupling capacitors' own plates (runs/extracted_gain_attempts.txt).
+coupling capacitors' own plates (runs/extracted_gain_attempts.txt). doc/datasheet.rst describes the
+pins, the operation, the trim procedure and the model, with the main curves.
 
 ![gm_ff](layout/gm_ff.png)
 
@@ -74,7 +85,7 @@ SIGNOFF OPEN means that everything that failed stands on the pending list `signo
 On a fresh machine the first command runs the whole mixer once at tt and trim code 16, from enable,
 on the schematic of every block, and prints its gain and two-tone IM3 in about two minutes. It
 exits 0 when the gain meets the function row (8.78 dB against 8). The drawn core, simulated as
-extracted, misses that row (7.20 dB), which `make test` reports. The second command installs what
+extracted, misses that row (7.13 dB), which `make test` reports. The second command installs what
 the tests use and runs the test command:
 
     make mixer
@@ -86,35 +97,53 @@ configuration in `signoff/` and prints the pending list:
 
     make test
 
-Longer runs are make targets that write a record under `runs/`, each from `signoff sim` on the
-schematic, and each recorded on this revision. In the headroom table the tail column is the
-pair's source node, which sits on its degeneration resistors.
+Longer runs are make targets that write a record under `runs/`, each from `signoff sim`. The
+records named below as from before the DAC change (4 fixed units and a 1.25-unit step in place of
+8 and one) were not run again on this revision. In the headroom table the tail column is the pair's
+source node, which sits on its degeneration resistors.
 
 | target | record | what it runs |
 |---|---|---|
-| `make sweep` | runs/code_sweep.txt | whole-chain IM3, gain, quad current and out level against codes 0, 4, ..., 28, 31 at tt, ss_cold and ff_hot |
+| `make sweep` | runs/code_sweep.txt | whole-chain IM3, gain, quad current and out level against codes 0, 4, ..., 28, 31 at tt, ss_cold and ff_hot, beside the code of the trim procedure on the model, schematic |
+| `make model-records` | runs/model_records.txt | the model from the extracted core's block benches at each corner: IM3 against code and against the tones' level, gain against the IF frequency |
+| `make im3-extracted` | runs/im3_extracted_tt.txt | the longer two-tone run on the extracted core at tt at the model's code: 200 ns of settling, a 400 ns window, 5 ps steps |
+| `make noise-shares` | runs/noise_shares.txt | the noise estimate with each device's share at three corners, schematic |
 | `make headroom` | runs/headroom.txt | stack headroom at the lo crossings, the input's peaks and the IF minimum, codes 4, 16 and 27, three corners |
 | `make crossings` | runs/crossings.txt | each block's bench at the crossings of the supply, temperature, process and passive ranges |
-| `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search, gain, IM3, quad current and out level on 10 fixed-seed mismatch samples at tt |
+| `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search, gain, IM3, quad current and out level on 10 fixed-seed mismatch samples at tt, beside the model's code |
 | `make stability` | runs/stability.txt | step and AC response of the bleed and trim references and the reference loop, three corners |
 | `make blocks` | (printed) | the block benches at one corner (CORNER=tt) |
 | `make layout-pictures` | layout/*.png | the pictures of the drawn cells |
+| `python3 tools/plot_datasheet.py` | doc/*.png | the datasheet's plots from runs/model_records.txt, runs/code_sweep.txt and runs/noise_shares.txt (needs matplotlib) |
 
-On the 10 mismatch samples the search picks codes 8 to 24, with gain from 8.52 to 9.18 dB and IM3
-from -47.32 to -45.84 dBc on the schematic. At the crossings every block works. The bias block's
-pre had ended 1.4 us after enable at ff, 1.26 V, 85 C and wcs passives, which the core sense now
-brings to 284 ns. The stability record notes that the trim reference is out of regulation from
-code 20 at ss_cold and at code 27 at tt, which doc/failures.rst keeps open.
+Recorded on this revision: `make sweep`, `make model-records`, `make noise-shares`,
+`make headroom`, `make stability`, `make mismatch` and `make im3-extracted`. On the schematic the
+whole chain's own search picks codes 16, 24 and 12 at tt, ss_cold and ff_hot, where the model picks 20, 24 and 11.
+The headroom table's least V_DS of an on switch is 31 mV at ff_hot at code 27,
+above the code range that the trim uses there. The stability record notes that the trim reference
+is out of regulation from code 20 at ss_cold and from code 24 at tt, which doc/failures.rst keeps
+open. The longer two-tone run on the extracted core at tt gives -47.37 dBc at code 20
+(-47.38 dBc in the sign-off run's shorter window). On the 10 mismatch samples at tt the whole
+chain's own search picks codes 12 to 24 and the model's 11 to 22, with IM3 from -47.21 to -45.58
+dBc on the schematic. The model's codes on these schematic samples and on the sign-off's extracted
+samples differ, because the netlists differ and ngspice draws each netlist's mismatch in its own
+order.
+
+From before the DAC change, not run again: `make crossings` (runs/crossings.txt, every block works
+at the crossings).
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top cell akemix.sp |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the trim engine trim_search of the test logic |
+| flow/ | the stock OpenROAD flow script for trim_search, its configuration and constraints |
 | layout/ | KLayout scripts of the drawn core (gm_ff, quad), their shared drawing helpers and pictures |
-| bench/ | ngspice decks of the specification's rows, the two-tone command bench, block benches and record configurations in bench/block/ |
-| tools/ | IM3 measurement (im3.py), noise shares and estimate (noise_shares.py), headroom table (headroom.py), LU.b and wide-metal spacing (rules.py) |
+| bench/ | ngspice decks of the specification's rows, the two-tone and trim command benches, the model's block benches (bench/model/) and parameter script, the trim procedure and the tester on the model (trim.sv, sv/), the logic's testbenches (logic/), block benches and record configurations in bench/block/ |
+| tools/ | IM3 and phasor measurement (im3.py), noise shares and estimate (noise_shares.py), headroom table (headroom.py), LU.b and wide-metal spacing (rules.py), the datasheet's plots (plot_datasheet.py) |
 | tests/ | pytest tests of the measurements, their cases in tests/cases/ with the scripts that write them, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the mixer, and the drawn quad and gm_ff), the locked limits and the pending list |
 | runs/ | recorded runs |
-| doc/ | design review table and design failures |
+| doc/ | datasheet with its plots, design review table and design failures |
