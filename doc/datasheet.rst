@@ -57,12 +57,12 @@ Pins
 Operation
 ---------
 
-With en low every bias current is off and the error-pair gates are held at their bias. When en
-rises, the self-biased beta-multiplier reference starts through its start-up branch, and the
-start-up pulse pre holds the error-pair gates at their bias for about 200 ns while the sense nodes
-settle. Every bias current is within 5 % of its final value within 500 ns of the enable edge at
-every corner, and within 500 ns of the end of a supply ramp with en held high. The trim code may
-change at any time. A new code settles with the trim reference, in well under a microsecond.
+With en low every bias current is off. When en rises, the self-biased beta-multiplier reference
+starts through its start-up branch, and the start-up pulse pre holds the error-pair gates at their
+bias for 200 to 300 ns while the sense nodes settle. Every bias current is within 5 % of its final
+value within 500 ns of the enable edge at every corner, and within 500 ns of the end of a supply
+ramp with en held high. The trim code is meant to be set before use. Its settling after a change
+was not simulated beyond the trim reference's step response (runs/stability.txt).
 
 Trim procedure
 --------------
@@ -73,7 +73,8 @@ reading at each code from 0 to 31: the worse of the products at 10 and 40 MHz ag
 neighbouring tone at 20 or 30 MHz. Codes whose two-tone gain lies more than 3 dB below the best
 are passed over, because where the quad starves or its switches lose V_DS the tones collapse and
 IM3 in dBc falls again. The code of the lowest reading among the rest is written to the trim pins.
-The design centres the minimum on code 16 at typical process.
+The design centres the minimum on code 16 at typical process, where the whole chain's own minimum
+lies on the schematic. The model's lies at code 20, 0.3 dB away on the whole chain.
 
 In the test logic the search is made by ``trim_search`` (rtl/trim_search.sv), which steps the code
 from the tester's readings and holds the code of the lowest one.
@@ -181,7 +182,7 @@ of the same level.
    * - Trim code on the model, 10 mismatch samples at tt
      - 4 to 27
      - 11 to 28 (28 on one sample, missed)
-     - not run
+     - 11 to 22 (make mismatch)
      - trim
    * - Model gain against the transistors' at the same code (tt)
      - within 1 dB
