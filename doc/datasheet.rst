@@ -144,8 +144,8 @@ Results
 
 Figures are given at tt / ss_cold / ff_hot. The extracted column simulates gm_ff and quad as
 extracted from their layouts and the other blocks as schematics, and comes from
-``signoff run signoff/akemix.toml`` on this revision, with the settling rows and the gain from
-enable run again by ``signoff sim`` after the DAC's pass gates were widened. The schematic column
+``signoff run signoff/akemix.toml`` in the run of ``.ci/run`` on a clean clone of commit 12ccd14,
+whose circuits are this revision's. The schematic column
 comes from ``signoff sim`` with ``--schematic``, except the gain from enable (``make mixer``, before
 the DAC change). The trim code rows are on the model, whose parameters come from the block benches
 of the same level.

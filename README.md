@@ -21,11 +21,11 @@ trim finds it at each part's process.
 
 ## Results
 
-The extracted-core figures below come from `signoff run signoff/akemix.toml` on the circuits of
-this revision, with gm_ff and quad drawn and simulated as extracted (capacitance only) and the
-other blocks as schematics, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives)
-and ff_hot (1.26 V, 85 C, bcs passives). The mixer, start-up and stability rows were run again with
-`signoff sim` after the DAC's pass gates were widened, which changes no operating point. The supply
+The extracted-core figures below come from `signoff run signoff/akemix.toml` in the run of
+`.ci/run` on a clean clone of commit 12ccd14, whose circuits are this revision's, with gm_ff and
+quad drawn and simulated as extracted (capacitance only) and the other blocks as schematics, at
+the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 85 C, bcs
+passives). The supply
 current row is taken at 1.2 V and 27 C with each corner's process. The schematic figures come from
 `signoff sim` of the same benches with `--schematic` and from `make sweep` (runs/code_sweep.txt).
 The trim code is picked by the trim procedure on the model, whose parameters come from block
@@ -59,8 +59,7 @@ during the transitions and the lo buffer's noise.
 | (project) | step overshoot of the bleed, trim and reference loops | at most 20 % | 0.22 / 7.89 / 0.10, 1.52 / 2.83 / 0.73, 2.50 / 10.99 / 1.50 | | transistors | stability |
 | (project) | reference loop gain | at most 0.7 | 0.515 / 0.514 / 0.522 | | transistors | stability |
 
-The extracted-core figures of the mixer, start-up and stability rows come from the runs after the
-pass gates were widened. The model's code is compared with the whole chain's own search in
+The model's code is compared with the whole chain's own search in
 runs/code_sweep.txt: on the schematic the whole chain picks 16, 24 and 12 where the model picks 20,
 24 and 11, with 0.3 dB between codes 16 and 20 at tt. The model's gain differs from the
 transistors' by 0.15 to 0.17 dB on the schematic and 0.04 dB on the extracted core at tt.
