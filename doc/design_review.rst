@@ -234,5 +234,7 @@ was read once more. The gain row is now taken at the trimmed code, which is stri
        from the whole chain.
      - Weakens trim_code_mismatch as a check of real parts
      - Written down in the failure notes; the quad current against code comes from the deck that
-       holds every block in the top cell's order.
+       holds every block in the top cell's order. Decks that all hold the five blocks give the
+       whole chain's draws (sample 4: code 11 against 28) at four times the run time, which CI's
+       budget does not allow; trim_code_mismatch stays pending.
      - trim on 10 samples at tt; ``make mismatch`` for the whole chain

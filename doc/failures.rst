@@ -324,8 +324,12 @@ Block benches of one mismatch sample are not one realisation
    which hold different blocks (the whole set with the lo frozen, gm_ff alone, and the quad with
    lo_buf and if_buf), see different draws of the same seed, and none of them is the draw of the
    whole chain for that seed. The quad current against code comes from the first deck, whose blocks
-   stand in the top cell's order. The mismatch row of the trim therefore judges the model over ten
-   fixed-seed draws of the block benches, not over the whole chain's samples.
+   stand in the top cell's order. On sample 4 this gave code 28 against the range's 27. With every
+   deck holding the five blocks in the top cell's order (the unused ones idle) the same sample gives
+   code 11, but the quad deck then takes 80 s a code against about 10 s, which ten samples in CI's
+   30 minutes do not allow (runs/trim_code_attempts.txt). The mismatch row of the trim therefore
+   judges the model over ten fixed-seed draws of the block benches, not over the whole chain's
+   samples, and stays pending. Open.
 
 Bias block set the block benches' run time
    The first quad-chain bench carried the bias block for lo_buf's and if_buf's currents, and took

@@ -41,7 +41,7 @@ during the transitions and the lo buffer's noise.
 | function_tt | conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.13, missed | 8.78 (make mixer, before the DAC change) | transistors | mixer |
 | conv_gain | conversion gain at the trimmed code, 10 mV tone | at least 8 dB | 7.58 / 7.55 / 7.08, missed | 9.10 / 9.01 / 8.53 | transistors | twotone |
 | trim_code | code of the trim procedure | 4 to 27 | 20 / 25 / 11 | 20 / 24 / 11 | model | trim |
-| trim_code_mismatch | code of the trim procedure, 10 samples at tt | 4 to 27 | 11 to 28, missed on sample 4 | 11 to 22 (make mismatch) | model | trim |
+| trim_code_mismatch | code of the trim procedure, 10 samples at tt | 4 to 27 | 11 to 28, missed on sample 4 (11 with every block bench on the whole chain's draws, runs/trim_code_attempts.txt) | 11 to 22 (make mismatch) | model | trim |
 | im3_trimmed | IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -47.38 / -46.49 / -47.49 | -46.40 / -45.97 / -46.62 | transistors | twotone |
 | | IM3 - 2G at the trimmed code (design figure) | | -62.01 / -60.99 / -61.17 | -64.06 / -63.40 / -63.19 | transistors | twotone |
 | im3_trimmed_typ | IM3 at typical (stretch) | at most -55 dBc | -47.38, missed | -46.40 | transistors | twotone |
