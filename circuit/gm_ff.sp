@@ -1,4 +1,4 @@
-.subckt gm_ff vdd vss rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre
+.subckt gm_ff vdd vss rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed pre
 
 * degeneration, 100 ohm a side to vss, 200 ohm between a and b
 * Resistors in place of tails keep a and b near 0.1 V without a saturation voltage, which the
@@ -51,32 +51,24 @@ xmsp6 g6 preb ib_err vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xm5 out_n g5 vss vss sg13_lv_nmos w=20.16u l=0.13u ng=20
 xm6 out_p g6 vss vss sg13_lv_nmos w=20.16u l=0.13u ng=20
 
-* bleed references, degenerated like the bleeds
+* bleed reference, degenerated like the bleeds
 xmpb ibp_bleed gb sb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xrpb vdd sb vss rppd w=1u l=48.97u
-xmpt ibp_trim gt st vdd sg13_lv_pmos w=1.4u l=0.13u ng=2
-xrpt vdd st vss rppd w=2u l=40.12u
 
-* gate followers
-* The degenerated references put their gates near 0.2 V, below what the dac's cascoded nmos
-* outputs need, so the drains sit one follower v_gs higher, about 0.55 V.
+* gate follower
+* The degenerated reference puts its gate near 0.2 V, below what the sinks on ibp_bleed need, so
+* the drain sits one follower v_gs higher.
 xmfb vdd ibp_bleed gb vss sg13_lv_nmos w=4u l=0.3u ng=2
 xrfb gb vss vss rhigh w=0.5u l=15u
-xmft vdd ibp_trim gt vss sg13_lv_nmos w=4u l=0.3u ng=2
-xrft gt vss vss rhigh w=0.5u l=15u
 
-* fixed bleed, leaves about 0.27 mA for the quad at code 16 at tt
+* bleed, 52 reference units a side, set by the common-mode loop in if_buf
 * about 0.25 V across each source resistor cuts the bleeds' noise
 xm9 out_p gb s9 vdd sg13_lv_pmos w=22.05u l=0.13u ng=42
 xm10 out_n gb s10 vdd sg13_lv_pmos w=22.05u l=0.13u ng=42
 xrs9 vdd s9 vss rppd w=4.1u l=4.7u
 xrs10 vdd s10 vss rppd w=4.1u l=4.7u
-
-* code bleed, 0.4 of an error device
-* The rest of each code step reaches the quad, which is what lets the trim find the chain's
-* IM3 minimum between the quad's depth and the switches' v_ds.
-xm9t out_p gt s9t vdd sg13_lv_pmos w=9.408u l=0.13u ng=14
-xm10t out_n gt s10t vdd sg13_lv_pmos w=9.408u l=0.13u ng=14
+xm9t out_p gb s9t vdd sg13_lv_pmos w=9.408u l=0.13u ng=14
+xm10t out_n gb s10t vdd sg13_lv_pmos w=9.408u l=0.13u ng=14
 xrs9t vdd s9t vss rppd w=1.92u l=4.95u
 xrs10t vdd s10t vss rppd w=1.92u l=4.95u
 
