@@ -1,10 +1,10 @@
 .subckt akemix vdd vss rf_p rf_n rf_cm lo_p lo_n lo_cm if_p if_n en trim0 trim1 trim2 trim3 trim4
 
-xbias vdd vss en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_trim ib_lo ib_if pre bias
+xbias vdd vss en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_cm ib_lo ib_if pre bias
 xgm vdd vss rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed pre gm_ff
 xquad ifx_p ifx_n lo_q_p lo_q_n out_p out_n vss quad
 xlo vdd vss lo_p lo_n lo_cm lo_q_p lo_q_n ib_lo lo_buf
-xif vdd vss ifx_p ifx_n if_p if_n ib_if if_buf
+xif vdd vss ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed if_buf
 
 * estimated wire loads
 * Plain capacitors stand for routing until the core is drawn and extracted.
@@ -21,7 +21,7 @@ cw_rf_n rf_n vss 8f
 cw_ib_gm ib_gm vss 20f
 cw_ib_err ib_err vss 20f
 cw_ibp_bleed ibp_bleed vss 20f
-cw_ibp_trim ibp_trim vss 20f
+cw_ibp_cm ibp_cm vss 20f
 cw_ib_lo ib_lo vss 20f
 cw_ib_if ib_if vss 20f
 cw_pre pre vss 10f

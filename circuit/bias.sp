@@ -1,4 +1,4 @@
-.subckt bias vdd vss en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_trim ib_lo ib_if pre
+.subckt bias vdd vss en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_cm ib_lo ib_if pre
 
 * enable and trim inverters
 xmenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -99,66 +99,63 @@ xmi2n preb rampb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p pre preb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmi3n pre preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* fixed outputs, 10 units each
+* fixed outputs, 10 units each but the bleed
 xmgm ib_gm pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmlo ib_lo pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmif ib_if pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmbleed bleedlow nbias vss vss sg13_lv_nmos w=10u l=2u ng=10
-xmbleedc ibp_bleed ncas bleedlow vss sg13_lv_nmos w=20u l=0.5u ng=10
+* the bleed's fixed part, 7 units, with the common-mode loop in if_buf sinking the rest
+xmbleed bleedlow nbias vss vss sg13_lv_nmos w=7u l=2u ng=7
+xmbleedc ibp_bleed ncas bleedlow vss sg13_lv_nmos w=14u l=0.5u ng=7
 
 * trim dac, pmos side
-* 4 fixed units and a 1.25-unit lsb, so the output is 48 uA (1 + (code - 16)/19.2)
-* The 1.25-unit step keeps the chain's IM3 minimum inside codes 4 to 27 from ss_cold to ff_hot
-* (a one-unit step over 8 fixed units put it at code 28 at ss_cold on the model).
+* 18 fixed units and a 0.375-unit lsb, so the output is 48 uA (1 + (code - 16)/64) and a code moves
+* the supply by about 0.5 %. The quad current's step comes from the nmos side.
 * the bits switch the unit gates, not the drains, to keep the output headroom
 * The pass gates of bits 2 to 4 grow with the bit. At ss_cold pbias leaves the nmos pass barely on,
-* and with 0.5u passes bit 4's gate lagged pbias by hundreds of ns after enable, which held the
-* quad current 4 % off until 850 ns.
-xmerr ib_err pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+* and with 0.5u passes bit 4's gate lagged pbias by hundreds of ns after enable.
+xmerr ib_err pbias vdd vdd sg13_lv_pmos w=36u l=1u ng=18
 xmgp0n gp0 trim0 pbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgp0p gp0 trimb0 pbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmgp0off gp0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmerr0 ib_err gp0 vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1
+xmerr0 ib_err gp0 vdd vdd sg13_lv_pmos w=0.75u l=1u ng=1
 xmgp1n gp1 trim1 pbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgp1p gp1 trimb1 pbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmgp1off gp1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmerr1 ib_err gp1 vdd vdd sg13_lv_pmos w=5u l=1u ng=2
+xmerr1 ib_err gp1 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1
 xmgp2n gp2 trim2 pbias vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmgp2p gp2 trimb2 pbias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmgp2off gp2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmerr2 ib_err gp2 vdd vdd sg13_lv_pmos w=10u l=1u ng=4
+xmerr2 ib_err gp2 vdd vdd sg13_lv_pmos w=3u l=1u ng=2
 xmgp3n gp3 trim3 pbias vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmgp3p gp3 trimb3 pbias vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmgp3off gp3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmerr3 ib_err gp3 vdd vdd sg13_lv_pmos w=20u l=1u ng=8
+xmerr3 ib_err gp3 vdd vdd sg13_lv_pmos w=6u l=1u ng=3
 xmgp4n gp4 trim4 pbias vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmgp4p gp4 trimb4 pbias vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xmgp4off gp4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmerr4 ib_err gp4 vdd vdd sg13_lv_pmos w=40u l=1u ng=16
+xmerr4 ib_err gp4 vdd vdd sg13_lv_pmos w=12u l=1u ng=6
 
-* trim dac, nmos side, with the same unit counts
-xmtrim trimlow nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
-xmtrimc ibp_trim ncas trimlow vss sg13_lv_nmos w=8u l=0.5u ng=4
+* trim dac, nmos side: the quad current's replica, 1.25 units a code with no fixed part
 xmgn0 gn0 trim0 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn0off gn0 trimb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim0 trimlow0 gn0 vss vss sg13_lv_nmos w=1.25u l=2u ng=1
-xmtrim0c ibp_trim ncas trimlow0 vss sg13_lv_nmos w=2.5u l=0.5u ng=1
+xmtrim0c ibp_cm ncas trimlow0 vss sg13_lv_nmos w=2.5u l=0.5u ng=1
 xmgn1 gn1 trim1 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn1off gn1 trimb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim1 trimlow1 gn1 vss vss sg13_lv_nmos w=2.5u l=2u ng=2
-xmtrim1c ibp_trim ncas trimlow1 vss sg13_lv_nmos w=5u l=0.5u ng=2
+xmtrim1c ibp_cm ncas trimlow1 vss sg13_lv_nmos w=5u l=0.5u ng=2
 xmgn2 gn2 trim2 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn2off gn2 trimb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim2 trimlow2 gn2 vss vss sg13_lv_nmos w=5u l=2u ng=4
-xmtrim2c ibp_trim ncas trimlow2 vss sg13_lv_nmos w=10u l=0.5u ng=4
+xmtrim2c ibp_cm ncas trimlow2 vss sg13_lv_nmos w=10u l=0.5u ng=4
 xmgn3 gn3 trim3 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn3off gn3 trimb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim3 trimlow3 gn3 vss vss sg13_lv_nmos w=10u l=2u ng=8
-xmtrim3c ibp_trim ncas trimlow3 vss sg13_lv_nmos w=20u l=0.5u ng=8
+xmtrim3c ibp_cm ncas trimlow3 vss sg13_lv_nmos w=20u l=0.5u ng=8
 xmgn4 gn4 trim4 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn4off gn4 trimb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtrim4 trimlow4 gn4 vss vss sg13_lv_nmos w=20u l=2u ng=16
-xmtrim4c ibp_trim ncas trimlow4 vss sg13_lv_nmos w=40u l=0.5u ng=16
+xmtrim4c ibp_cm ncas trimlow4 vss sg13_lv_nmos w=40u l=0.5u ng=16
 
 * outputs off while disabled
 xmgmoff ib_gm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -166,6 +163,6 @@ xmlooff ib_lo enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmifoff ib_if enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmerroff ib_err enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmbleedoff ibp_bleed en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmtrimoff ibp_trim en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmtrimoff ibp_cm en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 .ends bias
