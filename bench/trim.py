@@ -13,8 +13,26 @@ sys.path.insert(0, str(ROOT / "bench"))
 import model_parameters  # noqa: E402
 
 SOURCES = ("model/akemix.sv", "bench/sv/two_tone_tester.sv", "bench/trim.sv")
-FIGURES = ("code", "null_position", "model_im3_dbc", "model_gain_db", "model_idd_ma", "model_noise_nv")
+FIGURES = ("code", "null_position", "model_im3_dbc", "model_g40_db", "model_gain_db", "model_idd_ma", "model_noise_nv")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+# Where the quad starves or its switches lose V_DS the tones collapse and IM3 in dBc falls again,
+# so codes whose two-tone gain lies this far below the sweep's best are passed over, by the trim
+# procedure on the model and by the whole chain's search in bench/twotone.py alike.
+COLLAPSE_DB = 3.0
+
+
+def usable(gains):
+    """Codes whose two-tone gain in dB lies within COLLAPSE_DB of the best."""
+    if not gains:
+        raise TrimError("no codes to screen")
+    best = max(gains.values())
+    return [code for code in sorted(gains) if gains[code] >= best - COLLAPSE_DB]
+
+
+def lowest(im3, gains):
+    """Code of the lowest IM3 among the usable codes; ties keep the lower code."""
+    return min(usable(gains), key=lambda code: (im3[code], code))
 
 
 class TrimError(Exception):
@@ -23,12 +41,18 @@ class TrimError(Exception):
 
 def run_procedure(folder, parameters):
     """Runs the trim procedure on the model with these parameters; returns its log and figures."""
-    program = folder / "trim.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), f"-Ptrim_procedure.PARAMETERS=\"{parameters}\""]
-                              + [str(ROOT / source) for source in SOURCES], capture_output=True, text=True)
+    program = (folder / "trim.vvp").resolve()
+    parameters = Path(parameters).resolve()
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), f"-Ptrim_procedure.PARAMETERS=\"{parameters}\"",
+                                   f"-Ptrim_procedure.COLLAPSE_DB={COLLAPSE_DB}"]
+                                  + [str(ROOT / source) for source in SOURCES], capture_output=True, text=True)
+        done = None if compiled.returncode else subprocess.run(["vvp", "-n", str(program)], cwd=folder,
+                                                                 capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise TrimError(f"{error.filename} is not installed") from None
     if compiled.returncode != 0:
         raise TrimError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
-    done = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "trim.log").write_text(log)
     if done.returncode != 0 or re.search(r"^(FATAL|ERROR)", log, re.M):

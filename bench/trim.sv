@@ -6,15 +6,14 @@ module trim_procedure;
   parameter PARAMETERS = "model_parameters.txt";
   parameter int    NOISE_SEED = 1;
 
+  // depth of the collapse screen in dB, given by bench/trim.py with the rule
+  parameter real   COLLAPSE_DB = -1.0;
+
   localparam int  CODES     = 32;
   localparam real SETTLE_S  = 200.0e-9;
   localparam real WINDOW_S  = 1.0e-6;
   localparam real TWO_TONE  = 0.04;
   localparam real GAIN_TONE = 0.01;
-
-  // Where the quad starves or its switches lose v_ds the tones collapse and IM3 in dBc falls
-  // again, so codes whose two-tone gain lies this far below the best are passed over.
-  localparam real COLLAPSE_DB = 3.0;
 
   logic       sample;
   logic       en;
@@ -31,6 +30,7 @@ module trim_procedure;
   bit  usable [CODES];
 
   initial begin
+    if (!(COLLAPSE_DB >= 0.0)) $fatal(1, "trim_procedure: COLLAPSE_DB is not set");
     en = 1'b1;
     trim = 5'd16;
 
@@ -76,6 +76,7 @@ module trim_procedure;
     $display("code = %0d", code);
     $display("null_position = %0.3f", code + offset);
     $display("model_im3_dbc = %0.3f", im3[code]);
+    $display("model_g40_db = %0.3f", gain[code]);
     $display("model_gain_db = %0.3f", tester.decibels(low_v / GAIN_TONE));
     $display("model_idd_ma = %0.4f", idd * 1.0e3);
     $display("model_noise_nv = %0.3f", noise_in * 1.0e9);

@@ -20,7 +20,7 @@ def procedure(tmp_path, case, noise_seed=0):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
     program = tmp_path / "trim.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), f'-Ptrim_procedure.PARAMETERS="{CASES / case}"',
-                               f"-Ptrim_procedure.NOISE_SEED={noise_seed}"] + [str(source) for source in SOURCES],
+                               f"-Ptrim_procedure.NOISE_SEED={noise_seed}", f"-Ptrim_procedure.COLLAPSE_DB={trim.COLLAPSE_DB}"] + [str(source) for source in SOURCES],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     done = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True, text=True)
@@ -35,6 +35,8 @@ def test_null_of_the_quad_term(tmp_path):
     # |c3| = 3000 at code 20, i = 0.2 mA
     assert figures["model_im3_dbc"] == pytest.approx(20 * math.log10(3000 * 2e-4 ** 2), abs=0.2)
     assert figures["model_gain_db"] == pytest.approx(20 * math.log10(500 * 0.005), abs=0.05)
+    # at the null the two 40 mV tones see the small-signal gain too
+    assert figures["model_g40_db"] == pytest.approx(20 * math.log10(500 * 0.005), abs=0.05)
     assert figures["model_idd_ma"] == pytest.approx(4 + 2 * 20 / 31, abs=1e-3)
 
 def test_transconductor_term_cancels_with_its_phase(tmp_path):
@@ -71,3 +73,34 @@ def test_trim_bench_reads_the_procedure(tmp_path):
 def test_trim_bench_fails_on_a_bad_parameter_file(tmp_path):
     with pytest.raises(trim.TrimError):
         trim.run_procedure(tmp_path, CASES / "garbled.txt")
+
+
+def test_collapse_screen_passes_over_low_gain():
+    gains = {0: 2.0, 8: 6.9, 16: 9.0, 24: 8.5, 31: 5.9}
+    assert trim.usable(gains) == [8, 16, 24]
+    # the lowest IM3 lies at a collapsed code, so the search takes the lowest usable one
+    im3 = {0: -60.0, 8: -44.0, 16: -46.0, 24: -47.5, 31: -70.0}
+    assert trim.lowest(im3, gains) == 24
+
+
+def test_collapse_screen_keeps_a_code_exactly_at_its_depth():
+    assert trim.usable({4: 6.0, 16: 6.0 + trim.COLLAPSE_DB}) == [4, 16]
+
+
+def test_ties_keep_the_lower_code():
+    assert trim.lowest({8: -45.0, 12: -45.0}, {8: 9.0, 12: 9.0}) == 8
+
+
+def test_no_codes_to_screen_fails():
+    with pytest.raises(trim.TrimError):
+        trim.usable({})
+
+
+def test_the_procedure_needs_its_collapse_depth(tmp_path):
+    program = tmp_path / "trim.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), f'-Ptrim_procedure.PARAMETERS="{CASES / "null_at_20.txt"}"']
+                              + [str(source) for source in SOURCES], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True, text=True)
+    assert "COLLAPSE_DB is not set" in done.stdout + done.stderr
+    assert not re.search(r"^code = ", done.stdout, re.M)
