@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -108,12 +109,208 @@ def test_phasor_of_a_short_waveform_fails():
 # logs
 
 def test_a_code_missing_from_the_log_fails():
-    log = "frozen 0 1e-4 0.5 4e-3\nfrozen 16 2e-4 0.4 5e-3\n"
+    log = "transconductance 0 1e-3 -2e-4\ntransconductance 16 2e-3 -3e-4\n"
     with pytest.raises(model_parameters.BenchError):
-        model_parameters.by_code(model_parameters.FROZEN_LINE, log, [0, 16, 31], "frozen operating point")
+        model_parameters.by_code(model_parameters.TRANSCONDUCTANCE_LINE, log, [0, 16, 31], "transconductance")
 
 
 def test_a_garbled_log_line_is_not_read():
-    log = "frozen 0 1e-4 0.5 4e-3\nfrozen 16 2e-4 zero 5e-3\nfrozen 31 3e-4 0.3 6e-3\n"
+    log = "transconductance 0 1e-3 -2e-4\ntransconductance 16 2e-3 zero\ntransconductance 31 3e-3 -4e-4\n"
     with pytest.raises(model_parameters.BenchError):
-        model_parameters.by_code(model_parameters.FROZEN_LINE, log, [0, 16, 31], "frozen operating point")
+        model_parameters.by_code(model_parameters.TRANSCONDUCTANCE_LINE, log, [0, 16, 31], "transconductance")
+
+
+def test_a_code_given_twice_fails():
+    log = "closed 16 0.65 0.71\nclosed 16 0.66 0.72\n"
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.by_code(model_parameters.CLOSED_LINE, log, [16], "closed-loop operating points")
+
+
+def test_rows_of_each_code_are_counted():
+    log = "held 16 0.15 0.68 0.91\nheld 16 0.15 0.685 0.90\nheld 16 0 0.68 1.02\n"
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.rows_by_code(model_parameters.HELD_LINE, log, [16], 4, "held operating points")
+    rows = model_parameters.rows_by_code(model_parameters.HELD_LINE, log + "held 16 0 0.685 1.01\n", [16], 4, "held")
+    assert rows[16][3] == [0.0, 0.685, 1.01]
+
+
+# waveforms
+
+def write_columns(path, time, *columns):
+    path.write_text("".join(" ".join(f"{value:.12e}" for pair in zip([moment] * len(row), row) for value in pair) + "\n"
+                            for moment, row in zip(time, zip(*columns))))
+
+
+def test_columns_of_a_wrdata_file(tmp_path):
+    time = numpy.linspace(0, 10e-9, 101)
+    write_columns(tmp_path / "bias", time, 2e-4 + 0 * time, -5e-3 + 0 * time, time * 1e3)
+    found_time, (load, supply, ramp) = model_parameters.read_columns(tmp_path / "bias", 3)
+    assert found_time[-1] == pytest.approx(10e-9)
+    assert load[0] == pytest.approx(2e-4) and supply[0] == pytest.approx(-5e-3)
+    assert ramp[-1] == pytest.approx(1e-5)
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0 2\n1e-9 1 1e-9\n", "0 1\n1e-9 x\n", "0 1\n1e-9 nan\n", "2e-9 1\n1e-9 1\n"])
+def test_a_bad_wrdata_file_fails(tmp_path, text):
+    (tmp_path / "bad").write_text(text)
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.read_columns(tmp_path / "bad", 2 if text.startswith("0 1 0") else 1)
+
+
+def test_a_missing_wrdata_file_fails(tmp_path):
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.read_columns(tmp_path / "missing", 1)
+
+
+def test_mean_over_whole_periods():
+    time = numpy.linspace(0, 20e-9, 2001)
+    wave = 0.9 + 0.2 * numpy.sin(2 * math.pi * model_parameters.LO_HZ * time)
+    window = model_parameters.PROBE_PERIODS / model_parameters.LO_HZ
+    assert model_parameters.window_mean(time, wave, 12e-9 - window, 12e-9) == pytest.approx(0.9, abs=1e-5)
+
+
+def test_mean_of_a_ramp_between_its_points():
+    time = numpy.array([0.0, 1e-9, 3e-9, 4e-9])
+    assert model_parameters.window_mean(time, time * 1e9, 0.5e-9, 3.5e-9) == pytest.approx(2.0)
+
+
+def test_mean_outside_the_waveform_fails():
+    time = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.window_mean(time, time, 5e-9, 12e-9)
+
+
+# settling of the loop
+
+def amplifier(ctl, cm):
+    """A linear error amplifier: zero current at cm = 0.93 + 0.15 (ctl - 0.68), -20 uA/V in cm."""
+    return -20e-6 * (cm - 0.93 - 0.15 * (ctl - 0.68))
+
+
+def balance_rows(middle, load):
+    points = [(middle, load), (middle + 0.005, load), (middle, load + 0.005)]
+    return [[ctl, cm, amplifier(ctl, cm)] for ctl, cm in points]
+
+
+def test_newton_step_finds_the_balance():
+    # loads at 0.95 with ctl at 0.68, falling 2.75 V/V
+    slope, middle = -2.75, 0.68
+    load = 0.95
+    found = model_parameters.settled_ctl([0.65, 0.71], slope, balance_rows(middle, load))
+    ctl = found["ctl"]
+    assert amplifier(ctl, load + slope * (ctl - middle)) == pytest.approx(0.0, abs=1e-12)
+    # by hand: 20u (0.02 - 2.75 d - 0.15 d) = 0, so d = 0.02 / 2.9
+    assert ctl == pytest.approx(0.68 + 0.02 / 2.9, abs=1e-9)
+    assert found["gain"] == pytest.approx(-20e-6 * (-2.75 - 0.15), rel=1e-9)
+
+
+def test_newton_step_stays_between_the_closed_loop_values():
+    found = model_parameters.settled_ctl([0.675, 0.685], -2.75, balance_rows(0.68, 0.95))
+    assert found["ctl"] == pytest.approx(0.685)
+
+
+def test_balance_points_must_step_one_input_at_a_time():
+    rows = balance_rows(0.68, 0.95)
+    rows[2][0] += 0.005
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.settled_ctl([0.65, 0.71], -2.75, rows)
+
+
+def test_load_slope_of_two_states():
+    held = [[0.15, 0.68, 0.90], [0.15, 0.685, 0.886], [0.0, 0.68, 1.03], [0.0, 0.685, 1.014]]
+    assert model_parameters.load_slope(held) == pytest.approx(-3.0, rel=1e-9)
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.load_slope(held[:3] + [[0.0, 0.68, 1.0]])
+
+
+# decks
+
+NOISE_BENCH = (ROOT / "bench" / "noise.sp").read_text()
+ENVIRONMENT = {"header": "/h/header.spice", "netlist": "/h/cells.spice", "root": ROOT}
+
+
+def test_noise_deck_sets_the_trim_pins():
+    deck = model_parameters.noise_deck(NOISE_BENCH, ENVIRONMENT, 21)
+    pins = dict(re.findall(r"^vt([0-4]) trim\1 0 (.*)$", deck, re.M))
+    assert pins == {"0": "{vdd*1}", "1": "{vdd*0}", "2": "{vdd*1}", "3": "{vdd*0}", "4": "{vdd*1}"}
+    assert deck.splitlines()[1] == ".include /h/header.spice"
+    assert f".include {ROOT}/circuit/akemix.sp" in deck
+
+
+def test_noise_deck_without_its_trim_pins_fails():
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.noise_deck(NOISE_BENCH.replace("vt3 trim3", "vx trim3"), ENVIRONMENT, 16)
+
+
+def test_every_deck_holds_the_whole_chain():
+    for includes in ([], ["transconductor.sp"], ["drive.sp"], ["balance.sp"]):
+        deck = model_parameters.deck("test", ENVIRONMENT, "", includes)
+        assert f".include {ROOT}/circuit/akemix.sp\n.include {ROOT}/bench/twotone.sp\n" in deck
+    assert re.findall(r"^x\S*", (ROOT / "bench" / "twotone.sp").read_text(), re.M) == ["xdut"]
+    for name in ("loop.sp", "transconductor.sp", "drive.sp", "balance.sp"):
+        assert not re.findall(r"^x", (ROOT / "bench" / "model" / name).read_text(), re.M | re.I)
+
+
+def test_interpolation_stays_inside_the_measured_codes():
+    table = {0: {"g3": 1 + 0j}, 31: {"g3": 32 + 0j}}
+    assert model_parameters.interpolate(table, 15)["g3"] == pytest.approx(16 + 0j)
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.interpolate({4: {"g3": 1}, 31: {"g3": 2}}, 0)
+    assert model_parameters.interpolate({16: {"g3": 3 + 1j}}, 31)["g3"] == 3 + 1j
+
+
+# one realisation
+
+TOP = """.subckt akemix vdd vss a b
+xbias vdd vss a bias
+xgm vdd vss a b gm_ff
+.ends akemix
+"""
+NETLIST = """.subckt gm_ff vdd vss a b
+X0 a b vdd vdd sg13_lv_pmos ad=1p w=1u l=0.13u
+xr a vss vss rppd w=1u l=4u
+X1 b a vss vss sg13_lv_nmos ad=1p w=1u l=0.13u
+.ends gm_ff
+.subckt bias vdd vss a
+xmenp a vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends bias
+"""
+
+
+def test_draws_are_printed_for_the_first_and_last_device_of_each_block_in_top_cell_order():
+    devices = model_parameters.draw_devices(NETLIST, TOP)
+    assert devices == [("xbias.xmenp", "xbias.xmenp.nsg13_lv_pmos"), ("xgm.x0", "xgm.x0.nsg13_lv_pmos"),
+                       ("xgm.x1", "xgm.x1.nsg13_lv_nmos")]
+
+
+def test_a_block_missing_from_the_netlist_fails():
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.draw_devices(NETLIST.split(".subckt bias")[0], TOP)
+
+
+def write_log(folder, name, draws):
+    (folder / f"{name}.log").write_text("Circuit: test\n" + "".join(f"draw {device} {value}\n" for device, value in draws))
+
+
+def test_decks_that_draw_alike_agree(tmp_path):
+    draws = [("xgm.x0", "1.5e-03"), ("xif.xmsink", "-2.0e-03")]
+    write_log(tmp_path, "settle", draws + draws)
+    write_log(tmp_path, "quad", draws)
+    assert model_parameters.deck_draws(tmp_path, ["settle", "quad"]) == {"xgm.x0": 1.5e-3, "xif.xmsink": -2e-3}
+
+
+@pytest.mark.parametrize("quad", [[("xgm.x0", "1.5e-03"), ("xif.xmsink", "-1.9e-03")],
+                                  [("xgm.x0", "1.5e-03")],
+                                  [("xgm.x0", "1.5e-03"), ("xif.xmsink", "nan?")],
+                                  []])
+def test_decks_that_draw_otherwise_fail(tmp_path, quad):
+    write_log(tmp_path, "settle", [("xgm.x0", "1.5e-03"), ("xif.xmsink", "-2.0e-03")])
+    write_log(tmp_path, "quad", quad)
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.deck_draws(tmp_path, ["settle", "quad"])
+
+
+def test_a_deck_without_a_log_fails(tmp_path):
+    write_log(tmp_path, "settle", [("xgm.x0", "1.5e-03")])
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.deck_draws(tmp_path, ["settle", "quad"])
