@@ -26,14 +26,14 @@ rload if_p if_n 10k
 cload if_p if_n 1p
 
 .control
-* bias outputs ib_gm, ib_err, ibp_bleed, ibp_trim, ib_lo and ib_if, then the lo tail and the if
-* follower sinks, by their drain currents
+* bias outputs ib_gm, ib_err, ibp_bleed, ibp_cm, ib_lo and ib_if, the common-mode loop's sink, then
+* the lo tail and the if follower sinks, by their drain currents
 * The drawn core is extracted, where devices are renumbered, so its currents are read from
 * resistor drops instead: the pair through its 100 ohm source resistors, the bleeds through theirs,
-* and the quad current, which takes the error pair's current net of the bleeds, through the loads.
-set probes = ( @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] @n.xdut.xbias.xmerr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbleedc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmtrimc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmlo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmif.nsg13_lv_pmos[ids] @n.xdut.xlo.xm5.nsg13_lv_nmos[ids] @n.xdut.xif.xmkp.nsg13_lv_nmos[ids] @n.xdut.xif.xmkn.nsg13_lv_nmos[ids] v(xdut.xgm.a) v(xdut.xgm.b) v(vdd)-v(xdut.xgm.s9) v(vdd)-v(xdut.xgm.s10) v(vdd)-v(xdut.xgm.s9t) v(vdd)-v(xdut.xgm.s10t) v(vdd)-v(xdut.ifx_p) v(vdd)-v(xdut.ifx_n) )
+* and the quad current, which the common-mode loop sets, through the loads.
+set probes = ( @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] @n.xdut.xbias.xmerr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbleedc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmtrimc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmlo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmif.nsg13_lv_pmos[ids] @n.xdut.xif.xmsink.nsg13_lv_nmos[ids] @n.xdut.xlo.xm5.nsg13_lv_nmos[ids] @n.xdut.xif.xmkp.nsg13_lv_nmos[ids] @n.xdut.xif.xmkn.nsg13_lv_nmos[ids] v(xdut.xgm.a) v(xdut.xgm.b) v(vdd)-v(xdut.xgm.s9) v(vdd)-v(xdut.xgm.s10) v(vdd)-v(xdut.xgm.s9t) v(vdd)-v(xdut.xgm.s10t) v(vdd)-v(xdut.ifx_p) v(vdd)-v(xdut.ifx_n) )
 save v(vdd) v(xdut.pre) v(xdut.xgm.a) v(xdut.xgm.b) v(xdut.xgm.s9) v(xdut.xgm.s10) v(xdut.xgm.s9t) v(xdut.xgm.s10t) v(xdut.ifx_p) v(xdut.ifx_n)
-save @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] @n.xdut.xbias.xmerr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbleedc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmtrimc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmlo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmif.nsg13_lv_pmos[ids] @n.xdut.xlo.xm5.nsg13_lv_nmos[ids] @n.xdut.xif.xmkp.nsg13_lv_nmos[ids] @n.xdut.xif.xmkn.nsg13_lv_nmos[ids]
+save @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] @n.xdut.xbias.xmerr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbleedc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmtrimc.nsg13_lv_nmos[ids] @n.xdut.xbias.xmlo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmif.nsg13_lv_pmos[ids] @n.xdut.xif.xmsink.nsg13_lv_nmos[ids] @n.xdut.xlo.xm5.nsg13_lv_nmos[ids] @n.xdut.xif.xmkp.nsg13_lv_nmos[ids] @n.xdut.xif.xmkn.nsg13_lv_nmos[ids]
 
 * final values from the enabled operating point
 * The sources carry their dc value here and their waveform in the transients.

@@ -1,10 +1,11 @@
-akemix supply current, whole circuit enabled at code 16 with the lo running
+akemix supply current, whole circuit enabled at code 27 with the lo running
 vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 10n 100p 100p 1 2)
-vt0 trim0 0 0
-vt1 trim1 0 0
+* code 27, the highest that the trim may pick
+vt0 trim0 0 {vdd}
+vt1 trim1 0 {vdd}
 vt2 trim2 0 0
-vt3 trim3 0 0
+vt3 trim3 0 {vdd}
 vt4 trim4 0 {vdd}
 
 * rf port terminated, no tone

@@ -19,8 +19,11 @@ rsp sp2 rf_p 50
 rsn sn2 rf_n 50
 
 * lo at 2.43 GHz, 300 mV peak differential, 25 ohm a side
-vlop losp lo_cm sin(0 150m 2.43g 0 0 0)
-vlon losn lo_cm sin(0 -150m 2.43g 0 0 0)
+* The lo starts at 30 degrees, where the out nodes' operating point lies near their level averaged
+* over the lo cycle. From the crossing the common-mode loop would first have to take out a 60 uA
+* step in the quad current, which it settles in about 55 ns.
+vlop losp lo_cm sin(0 150m 2.43g 0 0 30)
+vlon losn lo_cm sin(0 -150m 2.43g 0 0 30)
 rlop losp lo_p 25
 rlon losn lo_n 25
 

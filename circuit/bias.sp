@@ -135,27 +135,29 @@ xmgp4p gp4 trimb4 pbias vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xmgp4off gp4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmerr4 ib_err gp4 vdd vdd sg13_lv_pmos w=12u l=1u ng=6
 
-* trim dac, nmos side: the quad current's replica, 1.25 units a code with no fixed part
+* trim dac, nmos side: the quad current's replica, 4 fixed units and a one-unit lsb
+xmtrim trimlow nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
+xmtrimc ibp_cm ncas trimlow vss sg13_lv_nmos w=8u l=0.5u ng=4
 xmgn0 gn0 trim0 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn0off gn0 trimb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmtrim0 trimlow0 gn0 vss vss sg13_lv_nmos w=1.25u l=2u ng=1
-xmtrim0c ibp_cm ncas trimlow0 vss sg13_lv_nmos w=2.5u l=0.5u ng=1
+xmtrim0 trimlow0 gn0 vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmtrim0c ibp_cm ncas trimlow0 vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmgn1 gn1 trim1 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn1off gn1 trimb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmtrim1 trimlow1 gn1 vss vss sg13_lv_nmos w=2.5u l=2u ng=2
-xmtrim1c ibp_cm ncas trimlow1 vss sg13_lv_nmos w=5u l=0.5u ng=2
+xmtrim1 trimlow1 gn1 vss vss sg13_lv_nmos w=2u l=2u ng=2
+xmtrim1c ibp_cm ncas trimlow1 vss sg13_lv_nmos w=4u l=0.5u ng=2
 xmgn2 gn2 trim2 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn2off gn2 trimb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmtrim2 trimlow2 gn2 vss vss sg13_lv_nmos w=5u l=2u ng=4
-xmtrim2c ibp_cm ncas trimlow2 vss sg13_lv_nmos w=10u l=0.5u ng=4
+xmtrim2 trimlow2 gn2 vss vss sg13_lv_nmos w=4u l=2u ng=4
+xmtrim2c ibp_cm ncas trimlow2 vss sg13_lv_nmos w=8u l=0.5u ng=4
 xmgn3 gn3 trim3 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn3off gn3 trimb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmtrim3 trimlow3 gn3 vss vss sg13_lv_nmos w=10u l=2u ng=8
-xmtrim3c ibp_cm ncas trimlow3 vss sg13_lv_nmos w=20u l=0.5u ng=8
+xmtrim3 trimlow3 gn3 vss vss sg13_lv_nmos w=8u l=2u ng=8
+xmtrim3c ibp_cm ncas trimlow3 vss sg13_lv_nmos w=16u l=0.5u ng=8
 xmgn4 gn4 trim4 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmgn4off gn4 trimb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmtrim4 trimlow4 gn4 vss vss sg13_lv_nmos w=20u l=2u ng=16
-xmtrim4c ibp_cm ncas trimlow4 vss sg13_lv_nmos w=40u l=0.5u ng=16
+xmtrim4 trimlow4 gn4 vss vss sg13_lv_nmos w=16u l=2u ng=16
+xmtrim4c ibp_cm ncas trimlow4 vss sg13_lv_nmos w=32u l=0.5u ng=16
 
 * outputs off while disabled
 xmgmoff ib_gm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -8,9 +8,10 @@ xrln vdd rln vss rppd w=2.53u l=4.57u
 xrlsp rlp ifx_p vss rsil w=2u l=330.6u
 xrlsn rln ifx_n vss rsil w=2u l=330.6u
 
-* if filter
-xcfp ifx_p vss cap_cmim w=22.3u l=22.3u                  ; 0.75 pF, pole near 120 MHz with RL and the follower gate
-xcfn ifx_n vss cap_cmim w=22.3u l=22.3u
+* if filter, 0.65 pF and the 0.1 pF across each common-mode sense resistor
+* The pole lies near 120 MHz with RL and the follower gate.
+xcfp ifx_p vss cap_cmim w=20.8u l=20.8u
+xcfn ifx_n vss cap_cmim w=20.8u l=20.8u
 
 * sink reference
 xmref ib_if ib_if vss vss sg13_lv_nmos w=8u l=1u ng=4
@@ -29,7 +30,7 @@ xmkn if_n ib_if vss vss sg13_lv_nmos w=96u l=1u ng=48
 * common-mode loop on the loads
 * The bleed in gm_ff takes the difference of the pair's and the error pair's currents and the quad
 * current, so the loop sinks from the bleed reference until the loads' common-mode drop equals the
-* replica's. The replica is four loads in series carrying ibp_cm, a quarter of the quad current.
+* replica's. The replica is six loads in series carrying ibp_cm, a sixth of the quad current.
 xrep1 vdd rep1 vss rppd w=2.53u l=4.57u
 xreps1 rep1 rep2 vss rsil w=2u l=330.6u
 xrep2 rep2 rep3 vss rppd w=2.53u l=4.57u
@@ -37,30 +38,44 @@ xreps2 rep3 rep4 vss rsil w=2u l=330.6u
 xrep3 rep4 rep5 vss rppd w=2.53u l=4.57u
 xreps3 rep5 rep6 vss rsil w=2u l=330.6u
 xrep4 rep6 rep7 vss rppd w=2.53u l=4.57u
-xreps4 rep7 ibp_cm vss rsil w=2u l=330.6u
+xreps4 rep7 rep8 vss rsil w=2u l=330.6u
+xrep5 rep8 rep9 vss rppd w=2.53u l=4.57u
+xreps5 rep9 rep10 vss rsil w=2u l=330.6u
+xrep6 rep10 rep11 vss rppd w=2.53u l=4.57u
+xreps6 rep11 ibp_cm vss rsil w=2u l=330.6u
 
-* load common mode, 400 kohm a side
-xrcmp ifx_p cm vss rhigh w=0.5u l=147u
-xrcmn ifx_n cm vss rhigh w=0.5u l=147u
+* load common mode, halved by the divider so that a pmos pair takes it from the quad starved
+* (loads at vdd) to the top code at ff_hot (about 0.43 V); the capacitors keep the halving flat past
+* the amplifier's gate capacitance
+xrcmp ifx_p cm vss rhigh w=0.5u l=73.5u
+xrcmn ifx_n cm vss rhigh w=0.5u l=73.5u
+xrcmg cm vss vss rhigh w=0.5u l=36.6u
+xccmp ifx_p cm cap_cmim w=8.2u l=8.2u
+xccmn ifx_n cm cap_cmim w=8.2u l=8.2u
+xccmg cm vss cap_cmim w=11.6u l=11.6u
 
-* error amplifier, split tails with 200 kohm between the sources
+* replica level halved alike, at six times the impedance so that it loads the replica as the
+* divider above loads the loads
+xrrept ibp_cm rhalf vss rhigh w=0.5u l=441u
+xrrepg rhalf vss vss rhigh w=0.5u l=441u
+
+* error amplifier, pmos pair with split tails and 150 kohm between the sources
 * The degeneration widens the linear range to about 0.5 V, so that the integrator slews as fast
 * as it settles.
-xmta tail_a ib_if vss vss sg13_lv_nmos w=1.6u l=1u ng=1
-xmtb tail_b ib_if vss vss sg13_lv_nmos w=1.6u l=1u ng=1
-xrdeg tail_a tail_b vss rhigh w=0.5u l=73u
-xmia mir cm tail_a vss sg13_lv_nmos w=4u l=0.5u ng=2
-xmib ctl ibp_cm tail_b vss sg13_lv_nmos w=4u l=0.5u ng=2
-xmma mir mir vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmmb ctl mir vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmnb pb ib_if vss vss sg13_lv_nmos w=1.6u l=1u ng=1
+xmpd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmta tail_a pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmtb tail_b pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xrdeg tail_a tail_b vss rhigh w=0.5u l=55u
+xmia mir rhalf tail_a vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xmib ctl cm tail_b vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xmma mir mir vss vss sg13_lv_nmos w=2u l=2u ng=1
+xmmb ctl mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 
-* integrator to vdd, so that ctl starts high with the sink off
-xcctl vdd ctl cap_cmim w=35u l=35u
+* integrator to vss, so that ctl starts low with the sink off
+xcctl ctl vss cap_cmim w=19.5u l=19.5u
 
 * bleed control, sinks from the bleed reference
-* The amplifier's output sits one nmos v_gs above its tails, so a pmos takes it down to the sink.
-xmsp sdrive ctl sp vdd sg13_lv_pmos w=2u l=1u ng=1
-xrsp vdd sp vss rppd w=0.5u l=38u
-xmsd sdrive sdrive vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmsink ibp_bleed sdrive vss vss sg13_lv_nmos w=4u l=1u ng=4
+xmsink ibp_bleed ctl ssink vss sg13_lv_nmos w=4u l=1u ng=2
+xrsink ssink vss vss rppd w=0.5u l=9.6u
 .ends if_buf

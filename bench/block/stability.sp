@@ -1,4 +1,4 @@
-akemix local loops at code 16: bleed and trim references in gm_ff, beta multiplier in bias
+akemix loops at code 16: bleed reference in gm_ff, common-mode loop in if_buf, beta multiplier in bias
 .param code=16
 .param lo_half=150m
 vdd vdd 0 {vdd}
@@ -23,22 +23,34 @@ rload if_p if_n 10k
 cload if_p if_n 1p
 
 * test currents into the loops' high-impedance nodes
-* 2 uA is one lsb of the dac, 1 uA is 5 % of a reference branch. Each loop is stepped in its own
-* window, and the reference last because every other current follows it.
+* 2 uA is a tenth of the bleed reference, 10 uA a side is 4 % of the quad current and 1 uA is 5 %
+* of a reference branch. Each loop is stepped in its own window, and the reference last because
+* every other current follows it.
 ibleed 0 xdut.ibp_bleed dc 0 ac 0 pulse(0 2u 10n 100p 100p 40n 1)
-itrim 0 xdut.ibp_trim dc 0 ac 0 pulse(0 2u 100n 100p 100p 40n 1)
-iref 0 xdut.xbias.nbias dc 0 ac 0 pulse(0 1u 200n 100p 100p 200n 1)
+icmp 0 xdut.out_p dc 0 ac 0 pulse(0 10u 100n 100p 100p 400n 1)
+icmn 0 xdut.out_n dc 0 ac 0 pulse(0 10u 100n 100p 100p 400n 1)
+iref 0 xdut.xbias.nbias dc 0 ac 0 pulse(0 1u 900n 100p 100p 200n 1)
+
+* hold for the common-mode loop's integrator
+* The bleed reference is stepped with the integrator held at its operating point, so that its own
+* loop is judged apart from the common-mode loop around it.
+vctlhold ctlhold 0 dc 0
+rctlhold ctlhold xdut.xif.ctl 1e12
 
 .control
-* results across analyses live in the constant plot, indexed bleed, trim, ref or by lo state
+* results across analyses live in the constant plot, indexed bleed, cm, ref or by lo state
 let peaking = 0*vector(3)
 let overshoot = 0*vector(3)
 let settle = 0*vector(3)
 let loop_gain = 0*vector(2)
 let failures = 0*vector(2)
 let current = 0*vector(2)
+let cm_error = 0
+let rep_lowest = 10
 
 * step windows: rise, fall and end of each loop's step
+* The bleed reference is stepped in the first transient, with the integrator held, and the
+* common-mode loop and the reference in the second.
 let rise = vector(3)
 let fall = vector(3)
 let stop = vector(3)
@@ -46,11 +58,11 @@ let rise[0] = 10n
 let fall[0] = 50n
 let stop[0] = 100n
 let rise[1] = 100n
-let fall[1] = 140n
-let stop[1] = 200n
-let rise[2] = 200n
-let fall[2] = 400n
-let stop[2] = 600n
+let fall[1] = 500n
+let stop[1] = 900n
+let rise[2] = 900n
+let fall[2] = 1100n
+let stop[2] = 1300n
 
 set state = 0
 foreach lo 150m 0
@@ -75,33 +87,44 @@ foreach lo 150m 0
     let loop_gain[$state] = gain
   end
 
-  * operating point, both references in regulation
+  * operating point, the bleed reference and the common-mode loop in regulation
   op
   let vgb = v(xdut.xgm.gb)
-  let vgt = v(xdut.xgm.gt)
   let vbleed = v(xdut.ibp_bleed)
-  let vtrim = v(xdut.ibp_trim)
-  echo "lo $lo: ibp_bleed $&vbleed V, gb $&vgb V, ibp_trim $&vtrim V, gt $&vgt V"
+  let vctl = v(xdut.xif.ctl)
+  let error_mv = 1000*(v(xdut.xif.cm) - v(xdut.ibp_cm))
+  echo "lo $lo: ibp_bleed $&vbleed V, gb $&vgb V, ctl $&vctl V, loads' common mode $&error_mv mV off the replica"
   if vgb < 20m
     echo "error: gb at $&vgb V, the bleed reference is out of regulation (lo $lo)"
     let failures[$state] = failures[$state] + 1
   end
-  if vgt < 20m
-    echo "error: gt at $&vgt V, the trim reference is out of regulation (lo $lo)"
+  if abs(error_mv) > 25
+    echo "error: the common-mode loop is out of regulation (lo $lo)"
     let failures[$state] = failures[$state] + 1
   end
+  set hold = "$&vctl"
 
   * closed-loop response to an ac current into each loop
+  * The bleed reference's response is taken with the integrator held.
   set k = 0
-  foreach source ibleed itrim iref
+  foreach source ibleed icmp iref
+    if $k = 0
+      alter vctlhold dc = $hold
+      alter rctlhold = 1
+    end
     alter $source acmag = 1
+    if $k = 1
+      alter icmn acmag = 1
+    end
     ac dec 20 10k 10g
     alter $source acmag = 0
+    alter icmn acmag = 0
+    alter rctlhold = 1e12
     if $k = 0
       let response = mag(v(xdut.xgm.gb))
     end
     if $k = 1
-      let response = mag(v(xdut.xgm.gt))
+      let response = mag(v(xdut.xif.cm))
     end
     if $k = 2
       let response = mag(v(xdut.xbias.pbias))
@@ -122,38 +145,50 @@ foreach lo 150m 0
       echo "error: $source response peaks at the end of the sweep"
       let failures[$state] = failures[$state] + 1
     end
-    let half = response lt 0.707*lowest
-    let corner = vecmin(real(frequency) + 1e12*(1 - half))
+    let half = response lt 0.707*highest
+    let above = real(frequency) gt real(frequency[vecmax((response ge highest)*vector(length(response)))])
+    let corner = vecmin(real(frequency) + 1e12*(1 - half*above))
     if corner > 1e11
       echo "error: $source response has no -3 dB point below 10 GHz"
       let failures[$state] = failures[$state] + 1
     end
     let peak_db = db(highest/lowest)
     echo "lo $lo, $source: $&lowest V/A at 10 kHz, peaking $&peak_db dB, -3 dB at $&corner Hz"
-    if peak_db > peaking[$k]
-      let peaking[$k] = peak_db
+    if $k ne 1
+      if peak_db > peaking[$k]
+        let peaking[$k] = peak_db
+      end
     end
     let next = $k + 1
     set k = "$&next"
     destroy
   end
 
-  * current steps
-  save v(xdut.xgm.gb) v(xdut.xgm.gt) @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids]
+  * current steps, the bleed reference first with the integrator held
+  save v(xdut.xgm.gb) v(xdut.xif.cm) @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids]
   option noinit
-  tran 10p 600n 0 50p
-  let n = length(time) - 1
-  if time[n] < stop[2] - 1p
-    echo "error: step transient stopped at $&time[n] s (lo $lo)"
-    let failures[$state] = failures[$state] + 1
-  end
-  let signal0 = v(xdut.xgm.gb)
-  let signal1 = v(xdut.xgm.gt)
-  let signal2 = @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids]
-  let index = vector(length(time))
   set k = 0
-  foreach name bleed trim ref
-    let signal = signal$k
+  foreach name bleed cm ref
+    if $k = 0
+      alter vctlhold dc = $hold
+      alter rctlhold = 1
+      tran 10p 100n 0 50p
+      alter rctlhold = 1e12
+      let signal = v(xdut.xgm.gb)
+    end
+    if $k = 1
+      tran 10p 1300n 0 50p
+      let signal = v(xdut.xif.cm)
+    end
+    if $k = 2
+      let signal = @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids]
+    end
+    let n = length(time) - 1
+    if time[n] < stop[$k] - 1p
+      echo "error: $name step transient stopped at $&time[n] s (lo $lo)"
+      let failures[$state] = failures[$state] + 1
+    end
+    let index = vector(length(time))
     let edges = vector(3)
     let edges[0] = rise[$k]
     let edges[1] = fall[$k]
@@ -162,25 +197,35 @@ foreach lo 150m 0
       let start = edges[$edge]
       let finish = edges[$edge + 1]
       let window = (time ge start) * (time lt finish)
+      let before = signal[vecmax((time lt start)*index)]
+      let final = signal[vecmax((time lt finish - 1n)*index)]
+      let step = final - before
+      let deviation = signal - before
+      let largest = vecmax(window*abs(deviation))
       if mean(window)*length(window) < 100
         echo "error: $name step window from $&start s has too few samples"
         let failures[$state] = failures[$state] + 1
       else
-        let before = signal[vecmax((time lt start)*index)]
-        let final = signal[vecmax((time lt finish - 1n)*index)]
-        let step = final - before
-        if abs(step) < 1e-6*abs(before)
+        if largest < 1e-6*abs(before)
           echo "error: $name step from $&start s moved nothing"
           let failures[$state] = failures[$state] + 1
         else
-          let excursion = 100*vecmax(window*(signal - final)/step)
-          let outside = window*(abs(signal - final) gt 0.05*abs(step))
+          if $k = 1
+            * the loop takes the step back out, so its figure is the swing past the old level
+            * against the first excursion
+            let first = deviation[vecmax(window*(abs(deviation) ge largest)*index)]
+            let excursion = 100*vecmax(window*(-deviation*sgn(first)))/largest
+            let outside = window*(abs(signal - final) gt 0.05*largest)
+          else
+            let excursion = 100*vecmax(window*(signal - final)/step)
+            let outside = window*(abs(signal - final) gt 0.05*abs(step))
+          end
           let settled = (vecmax(time*outside) - start)*1e9
           if settled ge (finish - start)*1e9 - 2
             echo "error: $name step from $&start s has not settled in its window"
             let failures[$state] = failures[$state] + 1
           end
-          echo "lo $lo, $name step at $&start s: $&step, overshoot $&excursion %, within 5 % after $&settled ns"
+          echo "lo $lo, $name step at $&start s: $&step, largest excursion $&largest, overshoot $&excursion %, within 5 % after $&settled ns"
           if excursion > overshoot[$k]
             let overshoot[$k] = excursion
           end
@@ -190,6 +235,9 @@ foreach lo 150m 0
         end
       end
     end
+    if $k ne 1
+      destroy
+    end
     let next = $k + 1
     set k = "$&next"
   end
@@ -198,26 +246,44 @@ foreach lo 150m 0
   set state = "$&next"
 end
 
-* trim reference over the search range
-* Where gt reaches ground the trim reference can no longer carry the dac current, and the code
-* bleed stops following the code. The loops are judged at code 16 only.
-foreach code 4 16 20 24 27
+* the common-mode loop and the dac's replica output over the whole code range
+* The replica's bottom is the nmos dac output, whose cascode needs about 0.3 V. The loop is judged
+* in regulation at the codes that the trim may pick.
+foreach code 0 4 8 12 16 20 24 27 28 31
   alterparam lo_half = 150m
   alterparam code = $code
   reset
   op
-  let vgt = v(xdut.xgm.gt)
-  let vtrim = v(xdut.ibp_trim)
-  echo "code $code: ibp_trim $&vtrim V, gt $&vgt V"
-  if vgt < 20m
-    echo "note: the trim reference is out of regulation at code $code"
+  let vrep = v(xdut.ibp_cm)
+  let vgb = v(xdut.xgm.gb)
+  let error_mv = 1000*(v(xdut.xif.cm) - vrep)
+  let iq_ua = 1e6*(v(vdd) - v(xdut.xif.cm))/1650
+  echo "code $code: replica $&vrep V, loads' common mode $&error_mv mV off it, quad current about $&iq_ua uA a side, gb $&vgb V"
+  if vrep < rep_lowest
+    let rep_lowest = vrep
+  end
+  if $code ge 4
+    if $code le 27
+      if abs(error_mv) > cm_error
+        let cm_error = abs(error_mv)
+      end
+    end
+  end
+  if vgb < 20m
+    if $code ge 4
+      if $code le 27
+        echo "error: the bleed reference is out of regulation at code $code"
+        let failures[0] = failures[0] + 1
+      end
+    end
+    echo "note: the bleed reference is out of regulation at code $code"
   end
   destroy
 end
 
 * phase margin that the worst overshoot implies for a two-pole loop
 set k = 0
-foreach name bleed trim ref
+foreach name bleed cm ref
   let fraction = overshoot[$k]/100
   if fraction > 1e-3
     let damping = -ln(fraction)/sqrt(pi^2 + ln(fraction)^2)
@@ -233,9 +299,10 @@ end
 let bleed_peaking_db = floor(100*peaking[0] + 0.5)/100
 let bleed_overshoot_pct = floor(100*overshoot[0] + 0.5)/100
 let bleed_settle_ns = floor(100*settle[0] + 0.5)/100
-let trim_peaking_db = floor(100*peaking[1] + 0.5)/100
-let trim_overshoot_pct = floor(100*overshoot[1] + 0.5)/100
-let trim_settle_ns = floor(100*settle[1] + 0.5)/100
+let cm_overshoot_pct = floor(100*overshoot[1] + 0.5)/100
+let cm_settle_ns = floor(100*settle[1] + 0.5)/100
+let cm_error_mv = floor(100*cm_error + 0.5)/100
+let rep_min_v = floor(1000*rep_lowest + 0.5)/1000
 let ref_peaking_db = floor(100*peaking[2] + 0.5)/100
 let ref_overshoot_pct = floor(100*overshoot[2] + 0.5)/100
 let ref_settle_ns = floor(100*settle[2] + 0.5)/100
@@ -246,9 +313,10 @@ else
   echo "bleed_peaking_db = $&bleed_peaking_db"
   echo "bleed_overshoot_pct = $&bleed_overshoot_pct"
   echo "bleed_settle_ns = $&bleed_settle_ns"
-  echo "trim_peaking_db = $&trim_peaking_db"
-  echo "trim_overshoot_pct = $&trim_overshoot_pct"
-  echo "trim_settle_ns = $&trim_settle_ns"
+  echo "cm_overshoot_pct = $&cm_overshoot_pct"
+  echo "cm_settle_ns = $&cm_settle_ns"
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "rep_min_v = $&rep_min_v"
   echo "ref_loop_gain = $&ref_loop_gain"
   echo "ref_peaking_db = $&ref_peaking_db"
   echo "ref_overshoot_pct = $&ref_overshoot_pct"
