@@ -59,21 +59,21 @@ xccmg cm vss cap_cmim w=11.6u l=11.6u
 xrrept ibp_cm rhalf vss rhigh w=0.5u l=441u
 xrrepg rhalf vss vss rhigh w=0.5u l=441u
 
-* error amplifier, pmos pair with split tails and 150 kohm between the sources
-* The degeneration widens the linear range to about 0.5 V, so that the integrator slews as fast
+* error amplifier, pmos pair with split tails and 75 kohm between the sources
+* The degeneration widens the linear range to about 0.3 V, so that the integrator slews as fast
 * as it settles.
 xmnb pb ib_if vss vss sg13_lv_nmos w=1.6u l=1u ng=1
 xmpd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmta tail_a pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmtb tail_b pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xrdeg tail_a tail_b vss rhigh w=0.5u l=55u
-xmia mir rhalf tail_a vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xmib ctl cm tail_b vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xrdeg tail_a tail_b vss rhigh w=0.5u l=27.5u
+xmia mir rhalf tail_a vdd sg13_lv_pmos w=16u l=1u ng=8
+xmib ctl cm tail_b vdd sg13_lv_pmos w=16u l=1u ng=8
 xmma mir mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmmb ctl mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * integrator to vss, so that ctl starts low with the sink off
-xcctl ctl vss cap_cmim w=19.5u l=19.5u
+xcctl ctl vss cap_cmim w=27.5u l=27.5u
 
 * bleed control, sinks from the bleed reference
 xmsink ibp_bleed ctl ssink vss sg13_lv_nmos w=4u l=1u ng=2

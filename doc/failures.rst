@@ -199,6 +199,46 @@ IF loss 0.41 dB at 20 MHz
    0.6 pF filter capacitors put the pole at 63 MHz. 0.29 pF moves it near 90 MHz with 46 dB of
    rejection left at 2.45 GHz.
 
+Quad current
+------------
+
+Quad current spread fourfold over the corners
+   The quad current was the difference of the pair's and the error pair's currents and the
+   bleeds', about 1.4 mA against 1.25 mA a side, so a tracking error of a few percent between the
+   nmos devices and the pmos bleeds gave 60, 140 and 242 uA a side at code 16 at ss_cold, tt and
+   ff_hot. A common-mode loop in if_buf now compares the loads' common mode with a replica of six
+   loads carrying a dac current (4 units and a one-unit step, so 48 + 12 uA a code a side) and
+   sinks from the bleed reference. Operating points with the lo frozen give 209, 238 and 293 uA at
+   code 16 (schematic).
+
+Two-tone IM3 read 7 dB high with the loop (tt)
+   Started at the lo crossing, the out nodes sit about 85 mV lower than their average over the lo
+   cycle, and their output conductance (about 1 mS a side, most of it from the undegenerated error
+   devices) puts 60 uA more through the quad once the lo switches. The first loop (about 2 MHz)
+   was still taking that out in the 60 to 160 ns window, and IM3 read -39.4 dBc at code 16 against
+   -46.2 dBc with a 300 ns start. The lo of bench/twotone.sp now starts at 30 degrees, where the
+   first excursion of the loads' common mode is within 14 mV at the three corners instead of 100 mV.
+
+Loop at 20 MHz cost 4.5 dB of IM3 (tt)
+   A loop fast enough to settle the crossing's step within 60 ns also follows the quad current's
+   10 MHz component, which the tones' second-order product puts on the out nodes, and moves it in
+   phase. IM3 with a 300 ns start read -41.7 dBc (-47.0 dBc on the other product) against -45.5 dBc
+   with the loop's integrator held at the same operating point. The loop's unity gain now lies near
+   2.6 MHz, which costs about 0.5 dB against the held loop at 4.6 MHz and less below.
+
+Loop latched with the loads at vdd (code 0)
+   The first amplifier, an nmos pair on the loads' common mode, lost its input pair to triode when
+   the common mode neared vdd, and then drove the sink harder, so a starved quad stayed starved. Its
+   output also sat one nmos v_gs above the tails, above the sink's gate. The amplifier is now a pmos
+   pair on both levels halved by matched dividers, whose output drives the sink directly, and the
+   loop holds from code 0 to 31 at the three corners.
+
+Loop offset 86 mV (tt)
+   With 300 kohm of split-tail degeneration and an nmos mirror whose two sides sat 73 mV apart in
+   v_ds, 5% of mirror error became 43 mV at the halved input. The mirror is 2u/2u, which puts its
+   diode near the sink's gate voltage, and the degeneration 150 kohm. The offset is 6 to 8 mV at
+   code 16 and at most 20 mV over codes 0 to 31.
+
 LO buffer and quad
 ------------------
 
@@ -259,15 +299,12 @@ pre ended 1.4 us after enable at ff, 1.26 V, 85 C, wcs passives (crossing)
    (runs/crossings.txt).
 
 Trim reference out of regulation at high codes
-   The stability bench reads gt at codes 4, 16, 20, 24 and 27. With the 1.25-unit DAC step it
-   reaches ground (9 uV) at code 20 at ss_cold and falls from 74 mV at code 20 to 8.5 mV at code 24
-   at tt (runs/stability.txt, schematic), after which xmpt carries only what xrpt allows, the DAC
-   output falls into triode and the code bleed stops following the code. Above that code the whole
-   of each step reaches the quad. The one-unit step had reached ground at the same code at ss_cold
-   and at code 27 at tt. The trim procedure picks code 25 at ss_cold, inside that region, where the
-   rows are met, and the model's block benches carry the same references, so the model sees the
-   same loss of regulation. A wider xmpt with xrpt rescaled to keep its ratio to the code bleeds is
-   the likely fix, and changes the drawn core. Open.
+   The stability bench read gt at codes 4 to 27. With the 1.25-unit DAC step it reached ground at
+   code 20 at ss_cold and at code 24 at tt, after which the DAC output fell into triode and the code
+   bleed stopped following the code. The code bleed now hangs from the bleed reference's gate line
+   gb with the fixed bleed, the common-mode loop sets both, and the trim reference is gone. The dac
+   output that remains in gm_ff's reach feeds a diode, and the new replica output is read at codes
+   0 to 31 by the stability bench (replica_headroom).
 
 Quad current 4 % off until 850 ns after enable (ss_cold, extracted core)
    With the DAC's 1.25-unit step, 20 of the 24 units at code 16 come from switched bits, whose

@@ -19,6 +19,7 @@ DEVICES = {
     "n.xdut.xif.xrlp.nr1": (1e-12, 1e-12, 2.5 * 4e-9),
     "n.xdut.xbias.xm1.nsg13_lv_nmos": (0.02 * 1e-9, 0.025 * 1e-9, 2.5 * 1e-9),
     "n.xdut.xlo.xm1.nsg13_lv_nmos": (1e-9, 1e-9, 1e-6),
+    "d.xdut.xif.xisop.xdpwdnw.dinner": (1e-13, 1e-13, 1e-13),
 }
 
 # ahead, before folding: xm9 (9 + 16) / 2, xrdeg 4, rrfp 1, bias core 1
@@ -40,6 +41,8 @@ def write_raw(path, frequency, devices, spectrum=None):
             vectors += [(f"onoise_{device}_body", value * 0.8), (f"onoise_{device}_end", value * 0.6)]
         if device.endswith("xm9.nsg13_lv_pmos"):
             vectors += [(f"onoise_{device}_flicker", value * 0.6), (f"onoise_{device}_idid", value * 0.8)]
+        if device.startswith("d."):
+            vectors += [(f"onoise_{device}_1overf", 0.0), (f"onoise_{device}_id", value * 0.8), (f"onoise_{device}_rs", value * 0.6)]
     vectors.insert(2, ("onoise_spectrum", math.sqrt(total) if spectrum is None else spectrum))
     lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
@@ -99,7 +102,7 @@ def test_reference_on_both_sides_and_lo_buffer_left_out(tmp_path):
 def test_parts_are_not_counted_twice(tmp_path):
     found = figures(run(write_run(tmp_path)).stdout)
     assert found["ahead_xgm_xrdeg"] == pytest.approx(2.0, abs=0.005)
-    assert not [name for name in found if name.endswith(("_body", "_end", "_flicker", "_idid"))]
+    assert not [name for name in found if name.endswith(("_body", "_end", "_flicker", "_idid", "_1overf", "_id", "_rs"))]
 
 
 def test_gains_scale_their_own_side(tmp_path):

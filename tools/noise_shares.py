@@ -15,7 +15,7 @@ FOLD = math.pi ** 2 / 8
 
 GAINS = ("frozen_gain", "lsb_gain", "usb_gain", "conv_gain")
 
-PART = re.compile(r"(.+)_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|thermal|1overf|body|end)")
+PART = re.compile(r"(.+)_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|thermal|1overf|body|end|id|rs)")
 KIT_ELEMENT = re.compile(r"\.(nsg13_lv_nmos|nsg13_lv_pmos|nr1|r1)$")
 
 # Ahead devices are taken at the lo's sidebands, after devices at the if. The reference and its

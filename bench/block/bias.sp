@@ -2,7 +2,7 @@ bias block with user-side diode loads
 
 .subckt harness sup en t0 t1 t2 t3 t4 pre
 vblock sup dd 0
-xdut dd 0 en t0 t1 t2 t3 t4 gm err bleed trim lo if pre bias
+xdut dd 0 en t0 t1 t2 t3 t4 gm err bleed rep lo if pre bias
 
 * user-side diodes
 vgm gm gm_d 0
@@ -15,8 +15,8 @@ vif if if_d 0
 xdif if_d if_d 0 0 sg13_lv_nmos w=4u l=1u ng=1
 vbleed bleed_d bleed 0
 xdbleed bleed_d bleed_d sup sup sg13_lv_pmos w=8u l=1u ng=1
-vtrim trim_d trim 0
-xdtrim trim_d trim_d sup sup sg13_lv_pmos w=8u l=1u ng=1
+vrep rep_d rep 0
+xdrep rep_d rep_d sup sup sg13_lv_pmos w=8u l=1u ng=1
 .ends harness
 
 * supply, enable step at 1 us, code 16
@@ -43,8 +43,7 @@ xr1m r1m r1m 0 0 0 0 r1m pre_r1m harness
 .control
 let vs = 0
 let err_code = vector(32)
-let trim_code = vector(32)
-let worst_pct = 0
+let rep_code = vector(32)
 let monotonic = 1
 let code = 0
 
@@ -56,7 +55,7 @@ let lo16 = i(v.xdc.vlo)
 let if16 = i(v.xdc.vif)
 let bleed16 = i(v.xdc.vbleed)
 let err16 = i(v.xdc.verr)
-let trim16 = i(v.xdc.vtrim)
+let rep16 = i(v.xdc.vrep)
 let out_source = gm16 + lo16 + if16 + err16
 let idd_op = i(v.xdc.vblock) - out_source
 let leak = i(v.xstep.vblock)
@@ -65,7 +64,7 @@ let ib_lo_ua = lo16*1e6
 let ib_if_ua = if16*1e6
 let ibp_bleed_ua = bleed16*1e6
 let ib_err_ua = err16*1e6
-let ibp_trim_ua = trim16*1e6
+let ibp_cm_ua = rep16*1e6
 let idd_op_ua = idd_op*1e6
 let leak_na = leak*1e9
 echo "ib_gm_ua = $&ib_gm_ua"
@@ -73,7 +72,7 @@ echo "ib_lo_ua = $&ib_lo_ua"
 echo "ib_if_ua = $&ib_if_ua"
 echo "ibp_bleed_ua = $&ibp_bleed_ua"
 echo "ib_err_ua = $&ib_err_ua"
-echo "ibp_trim_ua = $&ibp_trim_ua"
+echo "ibp_cm_ua = $&ibp_cm_ua"
 echo "idd_op_ua = $&idd_op_ua"
 echo "leak_na = $&leak_na"
 let vpbias = v(xdc.xdut.pbias)
@@ -87,7 +86,7 @@ echo "v_nlow = $&vnlow"
 echo "v_ncas = $&vncas"
 let vgm = v(xdc.gm)
 let verr = v(xdc.err)
-let vtrim = v(xdc.trim)
+let vrep = v(xdc.rep)
 let vbleed = v(xdc.bleed)
 echo "v_pbias = $&vpbias"
 echo "v_nbias = $&vnbias"
@@ -96,7 +95,7 @@ echo "v_stack = $&vstack"
 echo "v_kick = $&vkick"
 echo "v_ib_gm = $&vgm"
 echo "v_ib_err = $&verr"
-echo "v_ibp_trim = $&vtrim"
+echo "v_ibp_cm = $&vrep"
 echo "v_ibp_bleed = $&vbleed"
 
 * code sweep
@@ -118,42 +117,41 @@ while code < 32
   alter vt4 dc = $&v4
   op
   let e = i(v.xdc.verr)
-  let t = i(v.xdc.vtrim)
+  let t = i(v.xdc.vrep)
   let err_code[code] = e
-  let trim_code[code] = t
-  let pct = 200*abs(e - t)/(e + t)
-  if pct > worst_pct
-    let worst_pct = pct
-  end
+  let rep_code[code] = t
   if code > 0
     if e le err_code[code - 1]
       let monotonic = 0
     end
-    if t le trim_code[code - 1]
+    if t le rep_code[code - 1]
       let monotonic = 0
     end
   end
   let code = code + 1
 end
 let ib_err0_ua = err_code[0]*1e6
-let ibp_trim0_ua = trim_code[0]*1e6
+let ibp_cm0_ua = rep_code[0]*1e6
 let ib_err31_ua = err_code[31]*1e6
-let ibp_trim31_ua = trim_code[31]*1e6
+let ibp_cm31_ua = rep_code[31]*1e6
+let ib_err_step_pct = 100*(err_code[31] - err_code[0])/31/err_code[16]
+let ibp_cm_step_ua = 1e6*(rep_code[31] - rep_code[0])/31
 echo "ib_err_code0_ua = $&ib_err0_ua"
-echo "ibp_trim_code0_ua = $&ibp_trim0_ua"
+echo "ibp_cm_code0_ua = $&ibp_cm0_ua"
 echo "ib_err_code31_ua = $&ib_err31_ua"
-echo "ibp_trim_code31_ua = $&ibp_trim31_ua"
-echo "trim_mismatch_pct = $&worst_pct"
+echo "ibp_cm_code31_ua = $&ibp_cm31_ua"
+echo "ib_err_step_pct = $&ib_err_step_pct"
+echo "ibp_cm_step_ua = $&ibp_cm_step_ua"
 echo "dac_monotonic = $&monotonic"
 
 * enable step and 1 us ramp
-save i(v.xstep.vgm) i(v.xstep.vlo) i(v.xstep.vif) i(v.xstep.verr) i(v.xstep.vbleed) i(v.xstep.vtrim) i(v.xstep.vblock) v(pre_step) v(xstep.xdut.ready)
-save i(v.xr1u.vgm) i(v.xr1u.vlo) i(v.xr1u.vif) i(v.xr1u.verr) i(v.xr1u.vbleed) i(v.xr1u.vtrim) v(pre_r1u)
+save i(v.xstep.vgm) i(v.xstep.vlo) i(v.xstep.vif) i(v.xstep.verr) i(v.xstep.vbleed) i(v.xstep.vrep) i(v.xstep.vblock) v(pre_step) v(xstep.xdut.ready)
+save i(v.xr1u.vgm) i(v.xr1u.vlo) i(v.xr1u.vif) i(v.xr1u.verr) i(v.xr1u.vbleed) i(v.xr1u.vrep) v(pre_r1u)
 tran 0.2n 4u 0 1n
 let n = length(time) - 1
 let ten = 1u
 let last = 0
-foreach out vgm vlo vif verr vbleed vtrim
+foreach out vgm vlo vif verr vbleed vrep
   let x = i(v.xstep.$out)
   let bad = abs(x - x[n]) gt 0.05*abs(x[n])
   let tl = vecmax(time*bad)
@@ -185,7 +183,7 @@ echo "idd_total_ua = $&idd_total_ua"
 
 let tend = 1u
 let last = 0
-foreach out vgm vlo vif verr vbleed vtrim
+foreach out vgm vlo vif verr vbleed vrep
   let x = i(v.xr1u.$out)
   let bad = abs(x - x[n]) gt 0.05*abs(x[n])
   let tl = vecmax(time*bad)
@@ -203,13 +201,13 @@ echo "ramp1u_settle_ns = $&ramp1u_settle_ns"
 echo "ramp1u_pre_end_ns = $&ramp1u_pre_end_ns"
 
 * 20 us and 1 ms ramps
-save i(v.xr20u.vgm) i(v.xr20u.vlo) i(v.xr20u.vif) i(v.xr20u.verr) i(v.xr20u.vbleed) i(v.xr20u.vtrim) v(pre_r20u)
-save i(v.xr1m.vgm) i(v.xr1m.vlo) i(v.xr1m.vif) i(v.xr1m.verr) i(v.xr1m.vbleed) i(v.xr1m.vtrim) v(pre_r1m)
+save i(v.xr20u.vgm) i(v.xr20u.vlo) i(v.xr20u.vif) i(v.xr20u.verr) i(v.xr20u.vbleed) i(v.xr20u.vrep) v(pre_r20u)
+save i(v.xr1m.vgm) i(v.xr1m.vlo) i(v.xr1m.vif) i(v.xr1m.verr) i(v.xr1m.vbleed) i(v.xr1m.vrep) v(pre_r1m)
 * a 100 ns step stopped with 'timestep too small' on the 20 us ramp's enable inverter at tt
 tran 10n 1.004m 0 20n
 let n = length(time) - 1
 let last = 0
-foreach out vgm vlo vif verr vbleed vtrim
+foreach out vgm vlo vif verr vbleed vrep
   let x = i(v.xr20u.$out)
   let bad = abs(x - x[n]) gt 0.05*abs(x[n])
   let tl = vecmax(time*bad)
@@ -227,7 +225,7 @@ echo "ramp20u_settle_ns = $&ramp20u_settle_ns"
 echo "ramp20u_pre_end_ns = $&ramp20u_pre_end_ns"
 
 let last = 0
-foreach out vgm vlo vif verr vbleed vtrim
+foreach out vgm vlo vif verr vbleed vrep
   let x = i(v.xr1m.$out)
   let bad = abs(x - x[n]) gt 0.05*abs(x[n])
   let tl = vecmax(time*bad)

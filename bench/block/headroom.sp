@@ -16,9 +16,9 @@ vsn2 sn2 sn1 sin(0 -20m 2.46g 0 0 0)
 rsp sp2 rf_p 50
 rsn sn2 rf_n 50
 
-* lo at 2.43 GHz, 300 mV peak differential, 25 ohm a side
-vlop losp lo_cm sin(0 150m 2.43g 0 0 0)
-vlon losn lo_cm sin(0 -150m 2.43g 0 0 0)
+* lo at 2.43 GHz, 300 mV peak differential, 25 ohm a side, from 30 degrees as in bench/twotone.sp
+vlop losp lo_cm sin(0 150m 2.43g 0 0 30)
+vlon losn lo_cm sin(0 -150m 2.43g 0 0 30)
 rlop losp lo_p 25
 rlon losn lo_n 25
 

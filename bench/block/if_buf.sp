@@ -4,7 +4,11 @@ vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 iref vdd_bench ib_if 20u
 
-xbuf vdd 0 ifx_p ifx_n if_p if_n ib_if if_buf
+* replica current of a 100 uA quad current; the loop's sink works into a held bleed line, so it
+* rails, which the followers do not see
+iirep ibp_cm 0 16.7u
+vbleedline ibp_bleed 0 0.45
+xbuf vdd 0 ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed if_buf
 
 * quad stand-in, 100 uA a side with a differential signal current
 .param amp20=0 amp30=0
@@ -74,6 +78,7 @@ shell python3 $ROOT/tools/im3.py if_out.txt --start 60e-9 || echo error: im3.py 
 
 * disabled: no reference and no quad current
 alter iref dc = 0
+alter iirep dc = 0
 alter iqp dc = 0
 alter iqn dc = 0
 op

@@ -92,7 +92,7 @@ foreach lo 150m 0
   let vgb = v(xdut.xgm.gb)
   let vbleed = v(xdut.ibp_bleed)
   let vctl = v(xdut.xif.ctl)
-  let error_mv = 1000*(v(xdut.xif.cm) - v(xdut.ibp_cm))
+  let error_mv = 1000*((v(xdut.ifx_p) + v(xdut.ifx_n))/2 - v(xdut.ibp_cm))
   echo "lo $lo: ibp_bleed $&vbleed V, gb $&vgb V, ctl $&vctl V, loads' common mode $&error_mv mV off the replica"
   if vgb < 20m
     echo "error: gb at $&vgb V, the bleed reference is out of regulation (lo $lo)"
@@ -165,7 +165,7 @@ foreach lo 150m 0
   end
 
   * current steps, the bleed reference first with the integrator held
-  save v(xdut.xgm.gb) v(xdut.xif.cm) @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids]
+  save v(xdut.xgm.gb) v(xdut.xif.cm) @n.xdut.xbias.xmgm.nsg13_lv_pmos[ids] v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.ibp_cm) v(xdut.ibp_bleed) v(xdut.xif.ctl)
   option noinit
   set k = 0
   foreach name bleed cm ref
@@ -177,7 +177,10 @@ foreach lo 150m 0
       let signal = v(xdut.xgm.gb)
     end
     if $k = 1
+      * the bleed step stays out of this run, so that the common-mode loop starts from rest
+      alter @ibleed[pulse] = [ 0 0 10n 100p 100p 40n 1 ]
       tran 10p 1300n 0 50p
+      alter @ibleed[pulse] = [ 0 2u 10n 100p 100p 40n 1 ]
       let signal = v(xdut.xif.cm)
     end
     if $k = 2
@@ -214,7 +217,7 @@ foreach lo 150m 0
             * the loop takes the step back out, so its figure is the swing past the old level
             * against the first excursion
             let first = deviation[vecmax(window*(abs(deviation) ge largest)*index)]
-            let excursion = 100*vecmax(window*(-deviation*sgn(first)))/largest
+            let excursion = 100*vecmax(window*(-deviation*first/abs(first)))/largest
             let outside = window*(abs(signal - final) gt 0.05*largest)
           else
             let excursion = 100*vecmax(window*(signal - final)/step)
@@ -256,8 +259,8 @@ foreach code 0 4 8 12 16 20 24 27 28 31
   op
   let vrep = v(xdut.ibp_cm)
   let vgb = v(xdut.xgm.gb)
-  let error_mv = 1000*(v(xdut.xif.cm) - vrep)
-  let iq_ua = 1e6*(v(vdd) - v(xdut.xif.cm))/1650
+  let error_mv = 1000*((v(xdut.ifx_p) + v(xdut.ifx_n))/2 - vrep)
+  let iq_ua = 1e6*(v(vdd) - (v(xdut.ifx_p) + v(xdut.ifx_n))/2)/1650
   echo "code $code: replica $&vrep V, loads' common mode $&error_mv mV off it, quad current about $&iq_ua uA a side, gb $&vgb V"
   if vrep < rep_lowest
     let rep_lowest = vrep
