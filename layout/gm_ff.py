@@ -36,18 +36,14 @@ DEVICES = {
     "m6": ("nmos", 20.16, 0.13, 20, "out_p g6 vss"),
     "mpb": ("pmos", 0.6, 0.13, 1, "ibp_bleed gb sb"),
     "rpb": ("rppd", 1.0, 48.97, 0, "vdd sb"),
-    "mpt": ("pmos", 1.4, 0.13, 2, "ibp_trim gt st"),
-    "rpt": ("rppd", 2.0, 40.12, 0, "vdd st"),
     "mfb": ("nmos", 4.0, 0.3, 2, "vdd ibp_bleed gb"),
     "rfb": ("rhigh", 0.5, 15.0, 0, "gb vss"),
-    "mft": ("nmos", 4.0, 0.3, 2, "vdd ibp_trim gt"),
-    "rft": ("rhigh", 0.5, 15.0, 0, "gt vss"),
     "m9": ("pmos", 22.05, 0.13, 42, "out_p gb s9"),
     "m10": ("pmos", 22.05, 0.13, 42, "out_n gb s10"),
     "rs9": ("rppd", 4.1, 4.7, 0, "vdd s9"),
     "rs10": ("rppd", 4.1, 4.7, 0, "vdd s10"),
-    "m9t": ("pmos", 9.408, 0.13, 14, "out_p gt s9t"),
-    "m10t": ("pmos", 9.408, 0.13, 14, "out_n gt s10t"),
+    "m9t": ("pmos", 9.408, 0.13, 14, "out_p gb s9t"),
+    "m10t": ("pmos", 9.408, 0.13, 14, "out_n gb s10t"),
     "rs9t": ("rppd", 1.92, 4.95, 0, "vdd s9t"),
     "rs10t": ("rppd", 1.92, 4.95, 0, "vdd s10t"),
     "m1r": ("nmos", 1.12, 0.13, 1, "ib_gm ib_gm ar"),
@@ -55,7 +51,7 @@ DEVICES = {
     "rcm": ("rppd", 1.0, 4.0, 0, "ib_gm rf_cm"),
     "ccm": ("cmim", 20.0, 20.0, 0, "rf_cm vss"),
 }
-PORTS = ["vdd", "vss", "rf_p", "rf_n", "rf_cm", "out_p", "out_n", "ib_gm", "ib_err", "ibp_bleed", "ibp_trim", "pre"]
+PORTS = ["vdd", "vss", "rf_p", "rf_n", "rf_cm", "out_p", "out_n", "ib_gm", "ib_err", "ibp_bleed", "pre"]
 
 def centroid(first, second, units):
     """ABBA order for two devices of the given unit count each."""
@@ -80,11 +76,11 @@ CORE = ["dummy"] + ["m3s", "m4s"] + ["dummy"] + centroid("m5", "m6", 2) + ["dumm
 # one of m9t and m10t, and the code bleeds pair up only across the two channels
 BLEED = ["dummy", "m9t"] + centroid("m9", "m10", 3) + ["m10t", "dummy"]
 ROWS = {"core_a": CORE, "core_b": swapped(CORE), "bleed_a": BLEED, "bleed_b": swapped(BLEED)}
-NMISC = ["m1r", "rr", "rcm", "rsa", "rsb", "mfb", "rfb", "mft", "rft"]
-PMISC = ["mpb", "mpt"]
-# the bleed references' resistors are single straight units: a chain would add two contact heads a
-# unit (35 ohm um each), and LVS holds l to the netlist's
-BLEED_RESISTORS = ["rs9", "rs10", "rs9t", "rs10t", "rpb", "rpt"]
+NMISC = ["m1r", "rr", "rcm", "rsa", "rsb", "mfb", "rfb"]
+PMISC = ["mpb"]
+# the bleeds' and the reference's resistors are single straight units: a chain would add two contact
+# heads a unit (35 ohm um each), and LVS holds l to the netlist's
+BLEED_RESISTORS = ["rs9", "rs10", "rs9t", "rs10t", "rpb"]
 SWITCH_N = ["ms5", "mni", "m5r", "ms6"]
 SWITCH_P = ["msp5", "mpi", "msp6"]
 PLACED = [name for sequence in list(ROWS.values()) + [NMISC, PMISC, BLEED_RESISTORS, SWITCH_N, SWITCH_P] for name in sequence]
@@ -171,7 +167,7 @@ def units(sequence, kind):
 # rows
 CORE_DOWN = ["d", "c", "g5", "g6", "vss", "a", "b", "vdd", "rf_p", "rf_n"]
 CORE_SPACE = {"out_n": 300, "c": 700, "g5": 700, "g6": 700, "vss": 300}
-BLEED_DOWN = ["s9", "s10", "s9t", "s10t", "vdd", "gb", "gt"]
+BLEED_DOWN = ["s9", "s10", "s9t", "s10t", "vdd", "gb"]
 
 
 def row_nets(sequence):
@@ -184,7 +180,7 @@ cores = [Row(canvas, name, "nmos", units(ROWS[name], "nmos"), up=["out_p", "out_
 bleeds = [Row(canvas, name, "pmos", units(ROWS[name], "pmos"), down=BLEED_DOWN, open_top=True) for name in ("bleed_a", "bleed_b")]
 core_a, core_b = cores
 bleed_a, bleed_b = bleeds
-pmisc = Row(canvas, "pmisc", "pmos", units(PMISC, "pmos"), up=["ibp_bleed", "ibp_trim"], down=["sb", "st", "gb", "gt"])
+pmisc = Row(canvas, "pmisc", "pmos", units(PMISC, "pmos"), up=["ibp_bleed"], down=["sb", "gb"])
 bleed_res = Row(canvas, "bleed_res", "nmos", units(BLEED_RESISTORS, "nmos"), up=row_nets(BLEED_RESISTORS), down=row_nets(BLEED_RESISTORS))
 nmisc = Row(canvas, "nmisc", "nmos", units(NMISC, "nmos"), up=["ib_gm", "rf_cm", "a", "b", "vss"] + row_nets(NMISC), down=["vss", "ar", "ib_gm", "a", "b"] + row_nets(NMISC))
 switch_n = Row(canvas, "switch_n", "nmos", units(SWITCH_N, "nmos"), up=["g5", "g6", "preb", "ib_err"], down=["ib_err", "vss", "pre"],

@@ -5,7 +5,6 @@ vdd vdd 0 {vdd}
 iibgm vdd ib_gm 19.9u
 iiberr vdd ib_err 47.9u
 iibleed ibp_bleed 0 20.1u
-iitrim ibp_trim 0 48.3u
 vpre pre 0 0
 
 * rf, 1 V differential, 50 ohm a side, centred on the replica
@@ -18,7 +17,7 @@ rsn sn rf_n 50
 vop out_p 0 {vdd-0.82}
 von out_n 0 {vdd-0.82}
 
-xgm vdd 0 rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed ibp_trim pre gm_ff
+xgm vdd 0 rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed pre gm_ff
 
 .control
 op
