@@ -21,10 +21,11 @@ xm4s vdd vdd d vss sg13_lv_nmos w=19.2u l=0.13u ng=10
 xm5r ib_err ib_err vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xcerr ib_err vss cap_cmim w=26u l=26u
 
-* coupling to the error pair, bottom plate at the gate
+* coupling to the error pair, top plate at the gate, so that the bottom plate's substrate
+* capacitance loads the sense node
 * 2 pF, so that the pre switches recharge the gates from the reference within about 100 ns
-xcc5 c g5 cap_cmim w=36u l=36u
-xcc6 d g6 cap_cmim w=36u l=36u
+xcc5 g5 c cap_cmim w=36u l=36u
+xcc6 g6 d cap_cmim w=36u l=36u
 
 * gate bias, 100 kohm
 * The gates keep what they held when pre opens and then relax to the bias with this and the 2 pF.

@@ -22,8 +22,8 @@ DEVICES = {
     "rsb": ("rppd", 10.0, 3.58, 0, "b vss"),
     "m5r": ("nmos", 1.2, 0.13, 1, "ib_err ib_err vss"),
     "cerr": ("cmim", 26.0, 26.0, 0, "ib_err vss"),
-    "cc5": ("cmim", 36.0, 36.0, 0, "c g5"),
-    "cc6": ("cmim", 36.0, 36.0, 0, "d g6"),
+    "cc5": ("cmim", 36.0, 36.0, 0, "g5 c"),
+    "cc6": ("cmim", 36.0, 36.0, 0, "g6 d"),
     "rb5": ("rhigh", 0.5, 33.8, 1, "g5 ib_err"),
     "rb6": ("rhigh", 0.5, 33.8, 1, "g6 ib_err"),
     "mpi": ("pmos", 1.0, 0.13, 1, "preb pre vdd"),
@@ -53,54 +53,51 @@ DEVICES = {
 }
 PORTS = ["vdd", "vss", "rf_p", "rf_n", "rf_cm", "out_p", "out_n", "ib_gm", "ib_err", "ibp_bleed", "pre"]
 
-def centroid(first, second, units):
-    """ABBA order for two devices of the given unit count each."""
-    pattern = [first, second, second, first]
-    return [pattern[index % 4] for index in range(2 * units)]
-
-
 def swapped(sequence):
     """The same row with each device of a pair exchanged for its partner."""
-    partner = {"m1": "m2", "m1s": "m2s", "m3s": "m4s", "m5": "m6", "m9": "m10", "m9t": "m10t"}
+    partner = {"m1": "m2", "m1s": "m2s", "m3s": "m4s", "m6": "m5", "m9": "m10", "m9t": "m10t"}
     partner.update({second: first for first, second in partner.items()})
     return [partner.get(name, name) for name in sequence]
 
 
 # placement: a row is a list of devices from the left, a device named n times being n equal units.
-# Everything on the out nodes is folded into two channels, each a core row below its out tracks and
-# a bleed row drawn upside down above them. The second channel is the first mirrored about the
-# middle, with each pair exchanged, so that M1-M2, their sense fingers and M5-M6 are common-centroid
-# in both directions.
-CORE = ["dummy"] + ["m3s", "m4s"] + ["dummy"] + centroid("m5", "m6", 2) + ["dummy"] + ["m1", "m2", "m1s", "m2s", "m2", "m1"] + ["dummy"]
-# the bleeds are 42 and 14 fingers, so each channel takes three 7-finger units of m9 and m10 and
-# one of m9t and m10t, and the code bleeds pair up only across the two channels
-BLEED = ["dummy", "m9t"] + centroid("m9", "m10", 3) + ["m10t", "dummy"]
+# The cell is two halves mirrored about the middle, one for each side of the pair. Each half is a core
+# row and a bleed row drawn upside down across a channel that holds that half's out node and sense
+# node, so the two out nodes never meet. The error device in each core row is the one whose drain is
+# on that row's out node, and it stands nearest the coupling capacitors.
+# Every unit has an even finger count, so that the drains take only inner strips.
+CORE = ["dummy", "m6", "m3s", "m1s", "m1", "dummy"]
+BLEED = ["dummy", "m9t", "m9", "m9", "m9", "dummy"]
 ROWS = {"core_a": CORE, "core_b": swapped(CORE), "bleed_a": BLEED, "bleed_b": swapped(BLEED)}
 NMISC = ["m1r", "rr", "rcm", "rsa", "rsb", "mfb", "rfb"]
 PMISC = ["mpb"]
 # the bleeds' and the reference's resistors are single straight units: a chain would add two contact
 # heads a unit (35 ohm um each), and LVS holds l to the netlist's
 BLEED_RESISTORS = ["rs9", "rs10", "rs9t", "rs10t", "rpb"]
-SWITCH_N = ["ms5", "mni", "m5r", "ms6"]
-SWITCH_P = ["msp5", "mpi", "msp6"]
-PLACED = [name for sequence in list(ROWS.values()) + [NMISC, PMISC, BLEED_RESISTORS, SWITCH_N, SWITCH_P] for name in sequence]
+# the error-pair bias in three groups: each gate's switches and resistor beside its own capacitor,
+# the inverter and the reference between them
+GATE5 = (["ms5"], ["msp5"], ["rb5"])
+GATE6 = (["ms6"], ["msp6"], ["rb6"])
+MIDDLE_N, MIDDLE_P = ["mni", "m5r"], ["mpi"]
+PLACED = [name for sequence in list(ROWS.values()) + [NMISC, PMISC, BLEED_RESISTORS, MIDDLE_N, MIDDLE_P] + list(GATE5) + list(GATE6) for name in sequence]
 
 # nets that never reach a spine: the out nodes and the correction path
 CRITICAL = ["out_p", "out_n", "c", "d", "g5", "g6"]
 
-# the out tracks lie between a core and a bleed row, whose active edges are this far apart
+# each half's nets, for the track lists
+HALF_B = {"c": "d", "out_p": "out_n", "g6": "g5", "a": "b", "rf_p": "rf_n", "s9": "s10", "s9t": "s10t"}
+
+# the channel lies between a core and a bleed row, whose active edges are this far apart
 CHANNEL = 2000
 ROW_SPACE = 2000
 MIM_SPACE = 3000
 SPINE, SPINE_PITCH = 400, 900
 
-# the out nodes join the two channels on verticals between the rows and the spines
-OUT_PITCH = 1500
-
 # the kit draws the bottom plate 0.6 um past the MIM; the sense and gate links run between the
-# capacitors and the cores' rings
+# capacitors and the cores' rings, the two capacitors' bottom plates this far apart at the middle
 MIM_PLATE = 600
-LINKS = 9500
+LINKS = 7500
+MIM_GAP = 6000
 
 # the extractor counts about 1.18 um for each bend of a 0.5 um rhigh and the model 0.68 um, so the legs
 # are shortened to keep both within 0.5% of the netlist's l
@@ -165,9 +162,8 @@ def units(sequence, kind):
 
 
 # rows
-CORE_DOWN = ["d", "c", "g5", "g6", "vss", "a", "b", "vdd", "rf_p", "rf_n"]
-CORE_SPACE = {"out_n": 300, "c": 700, "g5": 700, "g6": 700, "vss": 300}
-BLEED_DOWN = ["s9", "s10", "s9t", "s10t", "vdd", "gb"]
+def half_b(nets):
+    return [HALF_B.get(net, net) for net in nets]
 
 
 def row_nets(sequence):
@@ -175,20 +171,28 @@ def row_nets(sequence):
     return list(dict.fromkeys(net for name in sequence for net in DEVICES[name][4].split()))
 
 
-cores = [Row(canvas, name, "nmos", units(ROWS[name], "nmos"), up=["out_p", "out_n"], down=CORE_DOWN, layers={"out_n": 3},
-             space=CORE_SPACE, open_top=True, up_margin=170, drain_stubs=True) for name in ("core_a", "core_b")]
-bleeds = [Row(canvas, name, "pmos", units(ROWS[name], "pmos"), down=BLEED_DOWN, open_top=True) for name in ("bleed_a", "bleed_b")]
-core_a, core_b = cores
-bleed_a, bleed_b = bleeds
+# the sense node takes the channel's inner track, on Metal3, so that the error device's drains cross
+# it to the out track; the error gate takes the nearest track below, away from the out node
+CORE_UP, CORE_DOWN = ["c", "out_p"], ["g6", "a", "rf_p", "vdd", "vss"]
+CORE_SPACE = {"out_p": 300, "a": 300}
+BLEED_DOWN = ["s9", "s9t", "vdd", "gb"]
+core_a = Row(canvas, "core_a", "nmos", units(ROWS["core_a"], "nmos"), up=CORE_UP, down=CORE_DOWN, layers={"c": 3},
+             space=CORE_SPACE, open_top=True, up_margin=170, drain_stubs=True)
+core_b = Row(canvas, "core_b", "nmos", units(ROWS["core_b"], "nmos"), up=half_b(CORE_UP), down=half_b(CORE_DOWN), layers={"d": 3},
+             space={HALF_B.get(net, net): value for net, value in CORE_SPACE.items()}, open_top=True, up_margin=170, drain_stubs=True)
+bleed_a = Row(canvas, "bleed_a", "pmos", units(ROWS["bleed_a"], "pmos"), down=BLEED_DOWN, open_top=True)
+bleed_b = Row(canvas, "bleed_b", "pmos", units(ROWS["bleed_b"], "pmos"), down=half_b(BLEED_DOWN), open_top=True)
+cores, bleeds = (core_a, core_b), (bleed_a, bleed_b)
 pmisc = Row(canvas, "pmisc", "pmos", units(PMISC, "pmos"), up=["ibp_bleed"], down=["sb", "gb"])
 bleed_res = Row(canvas, "bleed_res", "nmos", units(BLEED_RESISTORS, "nmos"), up=row_nets(BLEED_RESISTORS), down=row_nets(BLEED_RESISTORS))
 nmisc = Row(canvas, "nmisc", "nmos", units(NMISC, "nmos"), up=["ib_gm", "rf_cm", "a", "b", "vss"] + row_nets(NMISC), down=["vss", "ar", "ib_gm", "a", "b"] + row_nets(NMISC))
-switch_n = Row(canvas, "switch_n", "nmos", units(SWITCH_N, "nmos"), up=["g5", "g6", "preb", "ib_err"], down=["ib_err", "vss", "pre"],
-               space={"g6": 1000})
-switch_p = Row(canvas, "switch_p", "pmos", units(SWITCH_P, "pmos"), up=["g5", "g6", "preb"], down=["ib_err", "vdd", "preb", "pre"],
-               space={"g6": 1000})
-bias5 = Row(canvas, "bias5", "nmos", units(["rb5"], "nmos"), down=["g5", "ib_err"])
-bias6 = Row(canvas, "bias6", "nmos", units(["rb6"], "nmos"), down=["g6", "ib_err"])
+gate_rows = {}
+for net, (switch_n, switch_p, resistor) in (("g5", GATE5), ("g6", GATE6)):
+    gate_rows[net] = (Row(canvas, f"switch_n_{net}", "nmos", units(switch_n, "nmos"), up=[net], down=["ib_err", "pre"]),
+                      Row(canvas, f"switch_p_{net}", "pmos", units(switch_p, "pmos"), up=[net], down=["ib_err", "preb"]),
+                      Row(canvas, f"bias_{net}", "nmos", units(resistor, "nmos"), down=[net, "ib_err"]))
+middle_n = Row(canvas, "middle_n", "nmos", units(MIDDLE_N, "nmos"), up=["preb", "ib_err"], down=["pre", "vss", "ib_err"])
+middle_p = Row(canvas, "middle_p", "pmos", units(MIDDLE_P, "pmos"), up=["preb"], down=["pre", "vdd"])
 canvas.top = main
 
 
@@ -196,8 +200,8 @@ def outer(row):
     return row.box(row.outer)
 
 
-# the two cores back to back at the middle, their gate and sense tracks facing, each bleed row upside
-# down across its channel
+# the two cores back to back at the middle, their gate tracks facing, each bleed row upside down
+# across its channel
 core_a.place(main, 0, 0)
 core_b.place(main, 0, outer(core_a).bottom - ROW_SPACE // 2 + core_b.outer.bottom, mirror=True)
 bleed_x = (core_a.width - bleed_a.width) // 2
@@ -228,14 +232,11 @@ def top_plate(plate, y, side, reach=2600):
     return landing
 
 
-def tab(plate, x, y, width=600):
-    """A Metal5 strip from the bottom plate out to (x, y), along and then across, with a via to Metal4 there."""
-    level = min(max(y, plate.bottom + width), plate.top - width)
+def tab(plate, x, level, width=600):
+    """A Metal5 strip from the bottom plate out to x at the given level, with a via to Metal4 there."""
     edge = plate.right if x > plate.right else plate.left
     canvas.box("metal5", min(edge - 100, x - width // 2), level - width // 2, max(edge + 100, x + width // 2), level + width // 2)
-    canvas.box("metal5", x - width // 2, min(level, y) - width // 2, x + width // 2, max(level, y) + width // 2)
-    canvas.via(4, x, y)
-    canvas.box("metal4", x - 150, y - 250, x + 150, y + 250)
+    canvas.via(4, x, level)
 
 
 def down_to(x, y, layer):
@@ -247,80 +248,87 @@ def extend(y, x_from, x_to, layer=2):
     canvas.box(f"metal{layer}", min(x_from, x_to) - TRACK // 2, y - TRACK // 2, max(x_from, x_to) + TRACK // 2, y + TRACK // 2)
 
 
-# coupling capacitors left of the cores, cc5 above the middle and cc6 below, with the links of the
-# sense nodes and gates between them and the cores' rings
+# the nets on the coupling capacitors' top plates
+TOP_PLATES = {DEVICES[name][4].split()[0] for name in ("cc5", "cc6")}
+
+
+def link(plate, net, x, levels):
+    """A net from the capacitor's plate to a Metal4 vertical at x that reaches every level."""
+    top = net in TOP_PLATES
+    margin = MIM_PLATE + 1500 if top else 600
+    level = min(max(sorted(levels)[len(levels) // 2], plate.bottom + margin), plate.top - margin)
+    if top:
+        side = "right" if x > plate.right else "left"
+        edge = plate.right - MIM_PLATE if side == "right" else plate.left + MIM_PLATE
+        top_plate(plate, level, side, abs(x - edge))
+    else:
+        tab(plate, x, level)
+    span = levels + [level]
+    canvas.box("metal4", x - 150, min(span) - 250, x + 150, max(span) + 250)
+
+
+# coupling capacitors left of the cores, cc5 above the middle and cc6 below, facing each other across
+# a gap at the middle
 coupling = nm(DEVICES["cc5"][1])
 mim_right = outer(core_a).left - LINKS
-cc5 = mim("cc5", mim_right - coupling, core_a.active_top + 3000)
-cc6 = mim("cc6", mim_right - coupling, edge_b - 3000 - coupling)
+cc5 = mim("cc5", mim_right - coupling, middle + MIM_GAP // 2 + MIM_PLATE)
+cc6 = mim("cc6", mim_right - coupling, middle - MIM_GAP // 2 - MIM_PLATE - coupling)
 
-# c and g5 rise to cc5, d and g6 fall to cc6, each on a vertical of its own that takes both cores'
-# tracks, so that no two nets of the pair run side by side
-y_c5, y_c6 = cc5.bottom + MIM_PLATE + 1500, cc6.top - MIM_PLATE - 1500
-x_c = top_plate(cc5, y_c5, "right")
-x_d = top_plate(cc6, y_c6, "right", reach=4400)
-x_g5, x_g6 = x_c + 3600, x_c + 5400
-for net, x, target in (("c", x_c, y_c5), ("d", x_d, y_c6)):
-    levels = [target]
-    for core in cores:
-        y = core.y("down", net)
-        extend(y, x, core.span("down", net)[0])
-        down_to(x, y, 2)
-        levels.append(y)
-    canvas.box("metal4", x - 150, min(levels), x + 150, max(levels))
-for net, x, plate in (("g5", x_g5, cc5), ("g6", x_g6, cc6)):
-    levels = []
-    for core in cores:
-        y = core.y("down", net)
-        extend(y, x, core.span("down", net)[0])
-        down_to(x, y, 2)
-        levels.append(y)
-    tab(plate, x, levels[0] if net == "g5" else levels[1])
-    canvas.box("metal4", x - 150, min(levels), x + 150, max(levels))
+# each sense node leaves its channel straight for its own capacitor; each error gate crosses the
+# middle to the other one, the two gates on verticals of their own
+x_sense = mim_right + 2600
+x_gate = {"g5": mim_right + 2600, "g6": mim_right + 5600}
+for net, core, plate in (("c", core_a, cc5), ("d", core_b, cc6)):
+    y = core.y("up", net)
+    extend(y, x_sense, core.span("up", net)[0], 3)
+    down_to(x_sense, y, 3)
+    link(plate, net, x_sense, [y])
+for net, core, plate in (("g5", core_b, cc5), ("g6", core_a, cc6)):
+    y = core.y("down", net)
+    extend(y, x_gate[net], core.span("down", net)[0])
+    down_to(x_gate[net], y, 2)
+    link(plate, net, x_gate[net], [y])
 
-# bleed drains onto the out tracks of their channel, which end on a vertical a net right of the cores
-LAYER_OUT = {"out_p": 2, "out_n": 3}
-x_out = {"out_p": max(outer(core).right for core in cores) + 1200}
-x_out["out_n"] = x_out["out_p"] + OUT_PITCH
-out_levels = {net: [] for net in LAYER_OUT}
-for core, bleed in zip(cores, bleeds):
-    level = {net: core.y("up", net) for net in LAYER_OUT}
-    reach_out = {net: list(core.span("up", net)) for net in LAYER_OUT}
-    for x, y, net, way, role in bleed.pins():
+# bleed drains onto the out track of their channel, which runs out to the port on the right edge
+out_reach = {}
+for core, bleed, net in zip(cores, bleeds, ("out_p", "out_n")):
+    level = core.y("up", net)
+    out_reach[net] = [level] + list(core.span("up", net))
+    for x, y, pin_net, way, role in bleed.pins():
         inward = 1 if way == "down" else -1
         landing = y + inward * 145
         canvas.box("metal1", x - 145, y, x + 145, y + inward * 290)
-        canvas.via_stack(x, landing, 1, LAYER_OUT[net])
-        canvas.box(f"metal{LAYER_OUT[net]}", x - TRACK // 2, level[net], x + TRACK // 2, landing)
-        reach_out[net].append(x)
-    for net, layer in LAYER_OUT.items():
-        extend(level[net], min(reach_out[net]), x_out[net], layer)
-        down_to(x_out[net], level[net], layer)
-        out_levels[net].append(level[net])
-for net in LAYER_OUT:
-    canvas.box("metal4", x_out[net] - 150, min(out_levels[net]) - 250, x_out[net] + 150, max(out_levels[net]) + 250)
+        canvas.via_stack(x, landing, 1, 2)
+        canvas.box("metal2", x - TRACK // 2, level, x + TRACK // 2, landing)
+        out_reach[net].append(x)
 
-# error-pair bias on the far side of the capacitors: switches level with the middle, rb5 above them
-# and rb6 below, their gate-side pads towards the switches
+# error-pair bias on the far side of the capacitors: the inverter and the reference at the middle,
+# each gate's rows beside its capacitor, their gate tracks towards it
 cluster_right = cc5.left - 5000
-switch_n.place(main, cluster_right - switch_n.outer.right, middle - switch_n.outer.top + 1000)
-switch_p.place(main, cluster_right - switch_p.outer.right, outer(switch_n).top + ROW_SPACE + 500 - switch_p.outer.bottom)
-bias5.place(main, cluster_right - bias5.outer.right, outer(switch_p).top + ROW_SPACE + 500 - bias5.outer.bottom)
-bias6.place(main, cluster_right - bias6.outer.right, outer(switch_n).bottom - ROW_SPACE + bias6.outer.bottom, mirror=True)
-for net, x, plate, rows in (("g5", cluster_right + 1500, cc5, (switch_n, switch_p, bias5)), ("g6", cluster_right + 3500, cc6, (switch_n, switch_p, bias6))):
+middle_p.place(main, cluster_right - middle_p.outer.right, middle + ROW_SPACE // 2 - middle_p.outer.bottom)
+middle_n.place(main, cluster_right - middle_n.outer.right, middle - ROW_SPACE // 2 - middle_n.outer.top)
+above, below = outer(middle_p).top, outer(middle_n).bottom
+for row in gate_rows["g5"]:
+    row.place(main, cluster_right - row.outer.right, above + ROW_SPACE + 500 - row.outer.bottom)
+    above = outer(row).top
+for row in gate_rows["g6"]:
+    row.place(main, cluster_right - row.outer.right, below - ROW_SPACE - 500 + row.outer.bottom, mirror=True)
+    below = outer(row).bottom
+x_bias = cluster_right + 1500
+for net, plate in (("g5", cc5), ("g6", cc6)):
     levels = []
-    for row in rows:
-        y = row.y("up" if ("up", net) in row.tracks else "down", net)
-        extend(y, x, row.span("up" if ("up", net) in row.tracks else "down", net)[1])
-        down_to(x, y, 2)
+    for row in gate_rows[net]:
+        way = "up" if ("up", net) in row.tracks else "down"
+        y = row.y(way, net)
+        extend(y, x_bias, row.span(way, net)[1])
+        down_to(x_bias, y, 2)
         levels.append(y)
-    level = plate.bottom + 1500 if net == "g5" else plate.top - 1500
-    tab(plate, x, level)
-    canvas.box("metal4", x - 150, min(levels + [level]), x + 150, max(levels + [level]))
+    link(plate, net, x_bias, levels)
 
-# spines for everything else: one Metal4 line a net, right of the out verticals for the cores' nets
-# and left of the bias for its own
-groups = {"right": (core_a, core_b, bleed_a, bleed_b, pmisc, bleed_res, nmisc), "left": (switch_n, switch_p, bias5, bias6)}
+# spines for everything else: one Metal4 line a net, right of the cores for their nets and left of
+# the bias for its own
+groups = {"right": (core_a, core_b, bleed_a, bleed_b, pmisc, bleed_res, nmisc),
+          "left": (middle_p, middle_n) + gate_rows["g5"] + gate_rows["g6"]}
 reach = {}
 spine_x = {}
 for group, rows in groups.items():
@@ -331,7 +339,7 @@ for group, rows in groups.items():
     nets = [net for net in nets if count[net] > 1 or net in PORTS]
     nets = sorted(nets, key=lambda net: (net not in ("vss", "vdd"), net))
     if group == "right":
-        start = max(max(outer(row).right for row in rows) + 2500, x_out["out_n"] + 1500)
+        start = max(outer(row).right for row in rows) + 2500
     else:
         start = min(outer(row).left for row in rows) - 2500
     for index, net in enumerate(nets):
@@ -388,13 +396,11 @@ for (group, net), levels in reach.items():
     if net in PORTS and (net not in ("vdd", "vss") or group == "right"):
         canvas.label("metal4", net, x - SPINE // 2, min(levels) - 400, x + SPINE // 2, min(levels) - 400 + SPINE)
 
-# out ports on the right edge, facing the quad, on Metal5 over the spines from the middle of each vertical
+# out ports on the right edge, facing the quad, each its channel's track run out under the spines
 port_x = right_edge + 500
-for net, offset in (("out_p", 700), ("out_n", -700)):
-    y = middle + offset
-    canvas.via(4, x_out[net], y)
-    canvas.box("metal5", x_out[net] - 200, y - 200, port_x + TRACK // 2, y + 200)
-    canvas.label("metal5", net, port_x - TRACK, y - 200, port_x + TRACK // 2, y + 200)
+for net, (level, *xs) in out_reach.items():
+    extend(level, min(xs), port_x)
+    canvas.label("metal2", net, port_x - TRACK, level - TRACK // 2, port_x + TRACK // 2, level + TRACK // 2)
 
 canvas.write(output)
 if png:
