@@ -94,10 +94,12 @@ MIM_SPACE = 3000
 SPINE, SPINE_PITCH = 400, 900
 
 # the kit draws the bottom plate 0.6 um past the MIM; the sense and gate links run between the
-# capacitors and the cores' rings, the two capacitors' bottom plates this far apart at the middle
+# capacitors and the cores' rings, the two coupling capacitors this far apart at the middle, where
+# their plates face each other, and the reference's capacitor this far below
 MIM_PLATE = 600
 LINKS = 7500
-MIM_GAP = 6000
+MIM_GAP = 10000
+CERR_SPACE = 9000
 
 # the extractor counts about 1.18 um for each bend of a 0.5 um rhigh and the model 0.68 um, so the legs
 # are shortened to keep both within 0.5% of the netlist's l
@@ -369,7 +371,7 @@ for group, rows in groups.items():
 
 # capacitors to their spines on Metal5, across the Metal4 spines
 ccm = mim("ccm", outer(nmisc).right - nm(DEVICES["ccm"][1]), outer(nmisc).bottom - MIM_SPACE - nm(DEVICES["ccm"][2]))
-cerr = mim("cerr", cc6.right - MIM_PLATE - nm(DEVICES["cerr"][1]), cc6.bottom - MIM_SPACE - nm(DEVICES["cerr"][2]))
+cerr = mim("cerr", cc6.right - MIM_PLATE - nm(DEVICES["cerr"][1]), cc6.bottom - CERR_SPACE - nm(DEVICES["cerr"][2]))
 for plate, top_net, bottom_net, group in ((ccm, "rf_cm", "vss", "right"), (cerr, "ib_err", "vss", "left")):
     y_top, y_bottom = plate.top - MIM_PLATE - 1500, plate.bottom + MIM_PLATE + 1500
     landing = top_plate(plate, y_top, group)

@@ -19,8 +19,10 @@ PORTS = ["ifx_p", "ifx_n", "lo_q_p", "lo_q_n", "out_p", "out_n", "vss"]
 ORDER = ["m1", "m2", "m2", "m1", "m4", "m3", "m3", "m4"]
 HALVES = 2
 
-# out_n crosses the out_p half on its way to the left edge, well above the out_p track
+# out_n crosses the out_p half on its way to the left edge, well above the out_p track; the lo
+# tracks keep apart from each other and from the if tracks
 OUT_N_SPACE = 1200
+TRACK_SPACE = {"out_n": OUT_N_SPACE, "ifx_n": 600, "lo_q_p": 1000, "lo_q_n": 1000}
 
 output = globals().get("output", "build/layout/quad.gds")
 png = globals().get("png")
@@ -33,7 +35,7 @@ for name in ORDER:
     parameters = {"w": f"{size['w'] / HALVES:g}u", "l": f"{size['l']:g}u", "ng": size["ng"] // HALVES}
     units.append(("nmos", parameters, (size["drain"], size["gate"], size["source"]), False))
 row = Row(canvas, "switches", "nmos", units, up=["out_p", "out_n"], down=["ifx_p", "ifx_n", "lo_q_p", "lo_q_n"],
-          layers={"out_n": 3}, space={"out_n": OUT_N_SPACE}, up_margin=300, drain_stubs=True)
+          layers={"out_n": 3}, space=TRACK_SPACE, up_margin=300, drain_stubs=True)
 canvas.top = main
 row.place(main, 0, 0)
 ring = row.box(row.outer)
