@@ -24,10 +24,11 @@ import im3  # noqa: E402
 # Each code costs a whole-chain run, about a minute of CPU on the extracted core. Code 8 keeps
 # the quad term's turn near code 3 among the collapsed codes, and 20 and 24 resolve the minimum,
 # which lay between 20 and 28 at every corner and sample tried. gm_ff's own term is a twentieth of
-# the quad's and moves by a third over the codes, so it is taken at code 16 alone.
+# the quad's and moves by a third over the codes, so it is taken at code 16 alone. The noise bench
+# reads several times its mid-code figure at the end codes of some samples, so it runs at every code.
 CODES = (0, 8, 16, 20, 24, 31)
 TONE_CODES = (16,)
-NOISE_CODES = (0, 16, 31)
+NOISE_CODES = CODES
 TONE_V = 0.04
 LOW_HZ, HIGH_HZ = 2.45e9, 2.46e9
 LO_HZ = 2.43e9
@@ -126,7 +127,8 @@ reset
 """
 
 BALANCE_POINT = """alter vctl dc = {ctl:.6f}
-alter vcm dc = {cm:.6f}
+alter vbp dc = {cm:.6f}
+alter vbn dc = {cm:.6f}
 op
 let current = vctl#branch
 echo "balance {code} {ctl:.6f} {cm:.6f} $&current"
@@ -429,7 +431,7 @@ def settle(folder, environment, codes):
                   (middle, probe[code]["load"] + CM_STEP)]
         runs.append(BALANCE.format(code=code, draws=environment["draws"], points="".join(BALANCE_POINT.format(code=code, ctl=ctl, cm=cm)
                                                              for ctl, cm in points)))
-    log = simulate(folder, "balance", deck("the loop's amplifier with its input forced", environment,
+    log = simulate(folder, "balance", deck("the loop's amplifier with the loads held", environment,
                                            "save vctl#branch\n" + "".join(runs), ["balance.sp"]))
     balance = rows_by_code(BALANCE_LINE, log, codes, 3, "balance operating points")
     results = {}
@@ -598,16 +600,16 @@ def write_parameters(path, corner, seed, gm, quad, noise_table):
 
 def report(settled, gm, quad, noise_table):
     print("model parameters against code, every deck holding the whole chain of this corner or sample")
-    print("  code   ctl mV   residual nA   I_q uA   gm mS   phase deg   own IM3 dBc   |c3| 1/A^2   c3 deg"
+    print("  code   ctl mV   loop error mV   I_q uA   gm mS   phase deg   own IM3 dBc   |c3| 1/A^2   c3 deg"
           "   |k| V/A   f_if MHz   G40 dB")
     for code in sorted(gm):
         g1, c3, k = gm[code]["g1"], quad[code]["c3"], quad[code]["k"]
-        print(f"  {code:4d}  {settled[code]['ctl'] * 1e3:7.1f}  {quad[code]['residual'] * 1e9:12.2f}"
+        print(f"  {code:4d}  {settled[code]['ctl'] * 1e3:7.1f}  {-quad[code]['residual'] / settled[code]['gain'] * 1e3:14.2f}"
               f"  {quad[code]['iq'] * 1e6:7.1f}  {abs(g1) * 1e3:6.3f}  {math.degrees(cmath.phase(g1)):10.1f}"
               f"  {gm[code]['own_im3_dbc']:12.2f}  {abs(c3):11.4g}  {math.degrees(cmath.phase(c3)):7.1f}"
               f"  {abs(k):8.1f}  {quad[code]['pole'] / 1e6:9.1f}  {quad[code]['g40_db']:7.2f}")
-    print("  ctl is held at the loop's settled value with the lo running; residual is the error amplifier's")
-    print("  mean current over the window's second half, which the integrator would still take")
+    print("  ctl is held where the loop settles with the lo running; the loop error is the step in ctl that")
+    print("  would null the error amplifier's mean current over the window's second half")
     for code in sorted(noise_table):
         print(f"input-referred noise at code {code}: {noise_table[code]['noise'] * 1e9:.3f} nV/rtHz")
     print("ngspice CPU time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu_seconds.items())

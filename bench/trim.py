@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Production trim of one corner or mismatch sample: block benches, model parameters, then the
-SystemVerilog trim procedure on the model."""
+"""Production trim of one corner or mismatch sample: model parameters from decks of the whole
+chain, then the SystemVerilog trim procedure on the model."""
 
 import os
 import re
