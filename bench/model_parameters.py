@@ -21,48 +21,45 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import im3  # noqa: E402
 
-# Each code costs a whole-chain run, about a minute of CPU on the extracted core. Code 8 keeps
-# the quad term's turn near code 3 among the collapsed codes, and 20 and 24 resolve the minimum,
-# which lay between 20 and 28 at every corner and sample tried. gm_ff's own term is a twentieth of
-# the quad's and moves by a third over the codes, so it is taken at code 16 alone. The noise bench
-# reads several times its mid-code figure at the end codes of some samples, so it runs at every code.
-CODES = (0, 8, 16, 20, 24, 31)
+# Each code costs a whole-chain run, about a minute of CPU on the extracted core. The minimum lay
+# near code 11 at ff_hot, 16 at tt and 28 at ss_cold on the schematic; against all nine codes of
+# 0, 4, ..., 28, 31 these five moved the null by at most 0.3 codes at the three corners and two tt
+# samples. gm_ff's own term is a twentieth of the quad's and moves by a third over the codes, so
+# it is taken at code 16 alone. The noise bench reads several times its mid-code figure at the end
+# codes of some samples, so it runs at every code.
+CODES = (0, 12, 16, 28, 31)
 TONE_CODES = (16,)
 NOISE_CODES = CODES
 TONE_V = 0.04
 LOW_HZ, HIGH_HZ = 2.45e9, 2.46e9
 LO_HZ = 2.43e9
 
-# The quad chain starts from its operating point with the loop's integrator held where the
-# running chain settles, so only the out nodes and the loads' 1.3 ns pole have to settle. The
-# window holds whole periods of every tone and product.
+# Every deck starts from the operating point at the lo's starting phase of bench/twotone.sp, where
+# the out nodes sit near their level averaged over the lo cycle, so the common-mode loop starts
+# near where it settles. The quad chain runs with the loop free, as in the whole chain, and
+# its log gives ctl's drift across the window. The window holds whole periods of every tone and
+# product.
 START = 10e-9
 WINDOW = 100e-9
 
 # 20 ps steps move the code by none and the null by 0.01, G40 by -0.1 dB and IM3 by +0.3 dB against
-# 10 ps, at 60 % of the run time
+# 10 ps on the schematic, at 60 % of the run time
 QUAD_STEP = "20p"
 
 # gm_ff alone moves by 2 % of its own third-order term at 20 ps steps against 10 ps
 HELD_START = 20e-9
 HELD_STEP = "20p"
 
-# The loop settles over several hundred ns, so ctl is held where its error amplifier's mean
-# current is zero with the lo running, found by one Newton step from the middle of its
-# closed-loop values: the loads' mean over ten lo periods after 8 ns, the amplifier's current at
-# that common mode and its slopes from operating points, and the common mode's slope against ctl
-# from operating points with the lo frozen and at the crossing.
-PROBE_PERIODS = 10
-PROBE_STOP = 12.35e-9
-CTL_STEP = 0.005
-CM_STEP = 0.005
+# the tones' 10 MHz beat and its harmonics ride on ctl, so its drift is the slope of a fit that
+# takes them out
+BEAT_HZ = 10e6
+BEAT_HARMONICS = 4
 
 HEAD = """akemix model parameters, {title}
 .include {header}
 .include {netlist}
 .include {root}/circuit/akemix.sp
 .include {root}/bench/twotone.sp
-.include {root}/bench/model/loop.sp
 {includes}.options klu
 
 .control
@@ -70,68 +67,17 @@ HEAD = """akemix model parameters, {title}
 .end
 """
 
-SETTLE = """save vctl#branch v(xdut.ifx_p) v(xdut.ifx_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xif.ctl)
+LEVELS = """save v(xdut.out_p) v(xdut.out_n) v(xdut.xif.ctl) vdd#branch
 alterparam tone = 0
 foreach code {codes}
   alterparam code = $code
-  alterparam rhold = 1e12
   reset
-{draws}
-  * loop closed, lo frozen and at the crossing
-  alter vlop dc = 0.15
-  alter vlon dc = -0.15
-  op
+{draws}  op
+  let level = 0.5 * (v(xdut.out_p) + v(xdut.out_n))
   let ctl = v(xdut.xif.ctl)
-  set frozen = "$&ctl"
-  alter vlop dc = 0
-  alter vlon dc = 0
-  op
-  let ctl = v(xdut.xif.ctl)
-  echo "closed $code $frozen $&ctl"
-  let middle = ($frozen + ctl) / 2
-  set middle = "$&middle"
-
-  * loads against ctl held at the middle and a step above, lo frozen and at the crossing
-  alter rctl = 1
-  foreach lo 0.15 0
-    alter vlop dc = $lo
-    alter vlon dc = -$lo
-    foreach step 0 {ctl_step}
-      let held = $middle + $step
-      set held = "$&held"
-      alter vctl dc = $held
-      op
-      let load = (v(xdut.ifx_p) + v(xdut.ifx_n)) / 2
-      echo "held $code $lo $held $&load"
-    end
-  end
-
-  * lo running, loop held at the middle
-  alter vlop dc = 0
-  alter vlon dc = 0
-  alter vctl dc = $middle
-  tran 5p {stop} 0 20p
-  let load = (v(xdut.ifx_p) + v(xdut.ifx_n)) / 2
-  let level = (v(xdut.out_p) + v(xdut.out_n)) / 2
-  wrdata probe_$code load level
+  echo "start $code $&level $&ctl"
   destroy all
 end
-"""
-
-BALANCE = """alterparam code = {code}
-alterparam rhold = 1
-alterparam tone = 0
-reset
-{draws}{points}destroy all
-
-"""
-
-BALANCE_POINT = """alter vctl dc = {ctl:.6f}
-alter vbp dc = {cm:.6f}
-alter vbn dc = {cm:.6f}
-op
-let current = vctl#branch
-echo "balance {code} {ctl:.6f} {cm:.6f} $&current"
 """
 
 HELD_SETUP = """alterparam code = {code}
@@ -170,8 +116,6 @@ destroy all
 """
 
 QUAD_RUN = """alterparam code = {code}
-alterparam ctl = {ctl:.6f}
-alterparam rhold = 1
 alterparam tone = 0
 alterparam amp1 = {amp1:.6e}
 alterparam phase1 = {phase1:.4f}
@@ -183,20 +127,18 @@ let if_diff = v(if_p) - v(if_n)
 let load = -0.5 * (@n.xdut.xif.xrlp.nr1[ibody] + @n.xdut.xif.xrln.nr1[ibody])
 let supply = -vdd#branch
 wrdata quad_{code} if_diff
-wrdata bias_{code} load supply vctl#branch
+wrdata bias_{code} load supply v(xdut.xif.ctl)
 destroy all
 
 """
 
-QUAD_SAVES = "save v(if_p) v(if_n) @n.xdut.xif.xrlp.nr1[ibody] @n.xdut.xif.xrln.nr1[ibody] vdd#branch vctl#branch\n"
+QUAD_SAVES = "save v(if_p) v(if_n) @n.xdut.xif.xrlp.nr1[ibody] @n.xdut.xif.xrln.nr1[ibody] vdd#branch v(xdut.xif.ctl)\n"
 
 # an operating point that fails falls back to a transient one, which counts as a failure here
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error"
                    r"|transient op started", re.I | re.M)
 NUMBER = r"([-+0-9.eE]+)"
-CLOSED_LINE = re.compile(rf"^closed (\d+) {NUMBER} {NUMBER}$", re.M)
-HELD_LINE = re.compile(rf"^held (\d+) {NUMBER} {NUMBER} {NUMBER}$", re.M)
-BALANCE_LINE = re.compile(rf"^balance (\d+) {NUMBER} {NUMBER} {NUMBER}$", re.M)
+START_LINE = re.compile(rf"^start (\d+) {NUMBER} {NUMBER}$", re.M)
 TRANSCONDUCTANCE_LINE = re.compile(rf"^transconductance (\d+) {NUMBER} {NUMBER}$", re.M)
 TRIM_LINE = re.compile(r"^(vt([0-4]) trim\2 0) .*$", re.M)
 DRAW_LINE = re.compile(r"^draw (\S+) (\S+)$", re.M)
@@ -286,6 +228,23 @@ def window_mean(time, value, start, stop):
     return float(numpy.sum(0.5 * (samples[1:] + samples[:-1]) * numpy.diff(grid)) / (stop - start))
 
 
+def drift(time, value, start, stop, beat=BEAT_HZ, harmonics=BEAT_HARMONICS):
+    """Change of a waveform over [start, stop] from the slope of a line fitted together with the
+    beat and its harmonics."""
+    if not start < stop:
+        raise BenchError("the window must have a positive length")
+    tolerance = 1e-9 * (stop - start)
+    if time[0] > start + tolerance or time[-1] < stop - tolerance:
+        raise BenchError(f"the waveform spans {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {stop:g} s")
+    grid = numpy.linspace(start, stop, 2001)
+    samples = numpy.interp(grid, time, value)
+    columns = [numpy.ones_like(grid), grid - start]
+    for order in range(1, harmonics + 1):
+        columns += [numpy.cos(2 * math.pi * order * beat * grid), numpy.sin(2 * math.pi * order * beat * grid)]
+    fit, _, _, _ = numpy.linalg.lstsq(numpy.column_stack(columns), samples, rcond=None)
+    return float(fit[1] * (stop - start))
+
+
 def phasors(folder, name, start, window, frequencies):
     try:
         time, value = im3.read_waveform(folder / name)
@@ -359,101 +318,26 @@ def deck_draws(folder, names):
     return {device: values.pop() for device, values in common.items()}
 
 
-def rows_by_code(pattern, text, codes, count, what):
-    """Rows of numbers that a log gives for each code, count of them for every code."""
-    found = {code: [] for code in codes}
-    for match in pattern.finditer(text):
-        code = int(match[1])
-        if code not in found:
-            raise BenchError(f"the log gives {what} of code {code}, which was not run")
-        found[code].append([float(word) for word in match.groups()[1:]])
-    short = [code for code in codes if len(found[code]) != count]
-    if short:
-        raise BenchError(f"the log does not give {count} rows of {what} for codes {short}")
-    return found
+def levels(folder, environment, codes):
+    """Out level and ctl at the whole chain's starting operating point, at each code."""
+    body = LEVELS.format(codes=" ".join(map(str, codes)), draws=environment["draws"])
+    log = simulate(folder, "levels", deck("the whole chain's starting operating point", environment, body))
+    return {code: {"level": level, "ctl": ctl} for code, (level, ctl) in by_code(START_LINE, log, codes, "operating points").items()}
 
 
-def load_slope(held):
-    """Slope of the loads' common mode against ctl, the mean of the frozen and crossing states.
-
-    held: rows of lo state, ctl and common mode, at two values of ctl in each of two lo states.
-    """
-    states = {}
-    for state, ctl, load in held:
-        states.setdefault(state, []).append((ctl, load))
-    if len(states) != 2 or any(len(pair) != 2 or pair[0][0] == pair[1][0] for pair in states.values()):
-        raise BenchError("the held operating points are not two values of ctl in each of two lo states")
-    slopes = [(pair[1][1] - pair[0][1]) / (pair[1][0] - pair[0][0]) for pair in states.values()]
-    return sum(slopes) / 2
-
-
-def settled_ctl(closed, slope, balance):
-    """ctl at which the error amplifier's mean current is zero with the lo running.
-
-    closed: ctl of the closed loop with the lo frozen and at the crossing. slope: the loads' common
-    mode against ctl. balance: rows of ctl, common mode and amplifier current, at the middle of
-    closed and the loads' mean with the lo running, then with ctl a step above, then with the
-    common mode a step above. One Newton step, kept between the two closed-loop values, because the
-    running chain lies between its frozen and crossing states.
-    """
-    if len(closed) != 2 or len(balance) != 3:
-        raise BenchError("the settling needs two closed-loop and three balance operating points")
-    (ctl, cm, current), (ctl_up, cm_same, current_ctl), (ctl_same, cm_up, current_cm) = balance
-    if ctl_up == ctl or cm_up == cm or ctl_same != ctl or cm_same != cm:
-        raise BenchError("the balance operating points do not step ctl and the common mode one at a time")
-    per_ctl = (current_ctl - current) / (ctl_up - ctl)
-    per_cm = (current_cm - current) / (cm_up - cm)
-    gain = per_ctl + per_cm * slope
-    if gain == 0:
-        raise BenchError("the loop's current does not follow ctl")
-    value = min(max(ctl - current / gain, min(closed)), max(closed))
-    return {"ctl": value, "middle": ctl, "current": current, "gain": gain}
-
-
-def settle(folder, environment, codes):
-    """Held ctl and the out nodes' mean level with the lo running, at each code."""
-    body = SETTLE.format(codes=" ".join(map(str, codes)), ctl_step=CTL_STEP, stop=f"{PROBE_STOP * 1e9:g}n",
-                         draws=environment["draws"])
-    log = simulate(folder, "settle", deck("the loop with the lo running", environment, body))
-    closed = by_code(CLOSED_LINE, log, codes, "closed-loop operating points")
-    held = rows_by_code(HELD_LINE, log, codes, 4, "held operating points")
-    window = PROBE_PERIODS / LO_HZ
-    probe = {}
-    for code in codes:
-        time, (load, level) = read_columns(folder / f"probe_{code}", 2)
-        probe[code] = {"load": window_mean(time, load, PROBE_STOP - window, PROBE_STOP),
-                       "level": window_mean(time, level, PROBE_STOP - window, PROBE_STOP)}
-
+def transconductor(folder, environment, started, tone_codes):
     runs = []
-    for code in codes:
-        middle = 0.5 * sum(closed[code])
-        points = [(middle, probe[code]["load"]), (middle + CTL_STEP, probe[code]["load"]),
-                  (middle, probe[code]["load"] + CM_STEP)]
-        runs.append(BALANCE.format(code=code, draws=environment["draws"], points="".join(BALANCE_POINT.format(code=code, ctl=ctl, cm=cm)
-                                                             for ctl, cm in points)))
-    log = simulate(folder, "balance", deck("the loop's amplifier with the loads held", environment,
-                                           "save vctl#branch\n" + "".join(runs), ["balance.sp"]))
-    balance = rows_by_code(BALANCE_LINE, log, codes, 3, "balance operating points")
-    results = {}
-    for code in codes:
-        results[code] = settled_ctl(closed[code], load_slope(held[code]), balance[code])
-        results[code].update(probe[code], closed=closed[code])
-    return results
-
-
-def transconductor(folder, environment, settled, tone_codes):
-    runs = []
-    for code, state in settled.items():
+    for code, state in started.items():
         runs.append(HELD_SETUP.format(code=code, level=state["level"], ctl=state["ctl"], tone=0, draws=environment["draws"]))
         runs.append(HELD_AC.format(code=code, low=LOW_HZ))
     for code in tone_codes:
-        state = settled[code]
+        state = started[code]
         runs.append(HELD_SETUP.format(code=code, level=state["level"], ctl=state["ctl"], tone=TONE_V, draws=environment["draws"]))
         runs.append(HELD_TONES.format(code=code, stop=f"{(HELD_START + WINDOW) * 1e9:g}n", step=HELD_STEP))
     body = "save vhp#branch vhn#branch\n" + "".join(runs)
     log = simulate(folder, "held", deck("gm_ff with its out nodes held", environment, body,
-                                        ["transconductor.sp"]))
-    transconductance = by_code(TRANSCONDUCTANCE_LINE, log, settled, "transconductance")
+                                        ["loop.sp", "transconductor.sp"]))
+    transconductance = by_code(TRANSCONDUCTANCE_LINE, log, started, "transconductance")
 
     # the differential source is v sin(wt), a phasor of -j v
     source = -1j * TONE_V
@@ -466,7 +350,7 @@ def transconductor(folder, environment, settled, tone_codes):
             "own_im3_dbc": im3.decibels(max(abs(product_low) / abs(low), abs(product_high) / abs(high))),
         }
     results = {}
-    for code in settled:
+    for code in started:
         results[code] = {"g1": complex(*transconductance[code])}
         results[code].update(interpolate(measured, code))
     return results
@@ -490,12 +374,12 @@ def drive(phasor):
     return abs(phasor), math.degrees(cmath.phase(phasor)) + 90.0
 
 
-def quad_chain(folder, environment, settled, transconductor_results):
+def quad_chain(folder, environment, transconductor_results):
     source = -1j * TONE_V
     runs = []
     for code, gm in transconductor_results.items():
         amplitude, phase = drive(gm["g1"] * source)
-        runs.append(QUAD_RUN.format(code=code, ctl=settled[code]["ctl"], draws=environment["draws"], amp1=amplitude, phase1=phase, amp2=amplitude,
+        runs.append(QUAD_RUN.format(code=code, draws=environment["draws"], amp1=amplitude, phase1=phase, amp2=amplitude,
                                     phase2=phase, stop=f"{(START + WINDOW) * 1e9:g}n", step=QUAD_STEP))
     simulate(folder, "quad", deck("quad chain driven at the out nodes", environment, QUAD_SAVES + "".join(runs),
                                   ["drive.sp"]))
@@ -507,10 +391,10 @@ def quad_chain(folder, environment, settled, transconductor_results):
             folder, f"quad_{code}", START, WINDOW, [2 * low_if - high_if, low_if, high_if, 2 * high_if - low_if])
         current = gm["g1"] * source
         results[code] = fit_quad(current, current, tone_low, tone_high, product_low, product_high)
-        time, (load, supply, residual) = read_columns(folder / f"bias_{code}", 3)
+        time, (load, supply, ctl) = read_columns(folder / f"bias_{code}", 3)
         results[code]["iq"] = window_mean(time, load, START, START + WINDOW)
         results[code]["idd"] = window_mean(time, supply, START, START + WINDOW)
-        results[code]["residual"] = window_mean(time, residual, START + WINDOW / 2, START + WINDOW)
+        results[code]["drift"] = drift(time, ctl, START, START + WINDOW)
     return results
 
 
@@ -598,25 +482,25 @@ def write_parameters(path, corner, seed, gm, quad, noise_table):
     path.write_text("\n".join(lines) + "\n")
 
 
-def report(settled, gm, quad, noise_table):
+def report(started, gm, quad, noise_table):
     print("model parameters against code, every deck holding the whole chain of this corner or sample")
-    print("  code   ctl mV   loop error mV   I_q uA   gm mS   phase deg   own IM3 dBc   |c3| 1/A^2   c3 deg"
+    print("  code   ctl mV   drift mV   I_q uA   gm mS   phase deg   own IM3 dBc   |c3| 1/A^2   c3 deg"
           "   |k| V/A   f_if MHz   G40 dB")
     for code in sorted(gm):
         g1, c3, k = gm[code]["g1"], quad[code]["c3"], quad[code]["k"]
-        print(f"  {code:4d}  {settled[code]['ctl'] * 1e3:7.1f}  {-quad[code]['residual'] / settled[code]['gain'] * 1e3:14.2f}"
+        print(f"  {code:4d}  {started[code]['ctl'] * 1e3:7.1f}  {quad[code]['drift'] * 1e3:9.2f}"
               f"  {quad[code]['iq'] * 1e6:7.1f}  {abs(g1) * 1e3:6.3f}  {math.degrees(cmath.phase(g1)):10.1f}"
               f"  {gm[code]['own_im3_dbc']:12.2f}  {abs(c3):11.4g}  {math.degrees(cmath.phase(c3)):7.1f}"
               f"  {abs(k):8.1f}  {quad[code]['pole'] / 1e6:9.1f}  {quad[code]['g40_db']:7.2f}")
-    print("  ctl is held where the loop settles with the lo running; the loop error is the step in ctl that")
-    print("  would null the error amplifier's mean current over the window's second half")
+    print("  ctl at the starting operating point, where gm_ff's transconductance holds it; its drift over the")
+    print("  quad chain's window with the loop free, and I_q a side, the loads' mean current there")
     for code in sorted(noise_table):
         print(f"input-referred noise at code {code}: {noise_table[code]['noise'] * 1e9:.3f} nV/rtHz")
     print("ngspice CPU time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu_seconds.items())
           + f", {sum(cpu_seconds.values()):.0f} s in all")
 
 
-DECKS = ("settle", "balance", "held", "quad")
+DECKS = ("levels", "held", "quad")
 
 
 def report_draws(draws, decks):
@@ -629,15 +513,15 @@ def extract(folder, codes=CODES, tone_codes=TONE_CODES, noise_codes=NOISE_CODES)
     environment = {"header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                    "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(), "root": ROOT}
     environment["draws"] = draws_text(environment)
-    settled = settle(folder, environment, codes)
-    gm = transconductor(folder, environment, settled, tone_codes)
-    quad = quad_chain(folder, environment, settled, gm)
+    started = levels(folder, environment, codes)
+    gm = transconductor(folder, environment, started, tone_codes)
+    quad = quad_chain(folder, environment, gm)
     noise_table = noise(folder, environment, noise_codes)
     draws = deck_draws(folder, DECKS)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     write_parameters(folder / "model_parameters.txt", corner, seed, gm, quad, noise_table)
-    report(settled, gm, quad, noise_table)
+    report(started, gm, quad, noise_table)
     report_draws(draws, DECKS)
     return folder / "model_parameters.txt"
 

@@ -121,17 +121,9 @@ def test_a_garbled_log_line_is_not_read():
 
 
 def test_a_code_given_twice_fails():
-    log = "closed 16 0.65 0.71\nclosed 16 0.66 0.72\n"
+    log = "start 16 0.425 0.343\nstart 16 0.426 0.344\n"
     with pytest.raises(model_parameters.BenchError):
-        model_parameters.by_code(model_parameters.CLOSED_LINE, log, [16], "closed-loop operating points")
-
-
-def test_rows_of_each_code_are_counted():
-    log = "held 16 0.15 0.68 0.91\nheld 16 0.15 0.685 0.90\nheld 16 0 0.68 1.02\n"
-    with pytest.raises(model_parameters.BenchError):
-        model_parameters.rows_by_code(model_parameters.HELD_LINE, log, [16], 4, "held operating points")
-    rows = model_parameters.rows_by_code(model_parameters.HELD_LINE, log + "held 16 0 0.685 1.01\n", [16], 4, "held")
-    assert rows[16][3] == [0.0, 0.685, 1.01]
+        model_parameters.by_code(model_parameters.START_LINE, log, [16], "operating points")
 
 
 # waveforms
@@ -163,10 +155,24 @@ def test_a_missing_wrdata_file_fails(tmp_path):
 
 
 def test_mean_over_whole_periods():
-    time = numpy.linspace(0, 20e-9, 2001)
-    wave = 0.9 + 0.2 * numpy.sin(2 * math.pi * model_parameters.LO_HZ * time)
-    window = model_parameters.PROBE_PERIODS / model_parameters.LO_HZ
-    assert model_parameters.window_mean(time, wave, 12e-9 - window, 12e-9) == pytest.approx(0.9, abs=1e-5)
+    time = numpy.linspace(0, 110e-9, 11001)
+    wave = 0.34 + 0.002 * numpy.sin(2 * math.pi * 20e6 * time)
+    assert model_parameters.window_mean(time, wave, 10e-9, 110e-9) == pytest.approx(0.34, abs=1e-7)
+
+
+@pytest.mark.parametrize("slope", [1e4, -2e4, 0.0])
+def test_drift_under_the_beat(slope):
+    # 1 mV a side of beat and its second harmonic, and a ramp of 1 mV over the 100 ns window
+    time = numpy.linspace(0, 110e-9, 5501)
+    wave = (0.34 + 0.001 * numpy.sin(2 * math.pi * 10e6 * time + 0.4) + 0.0005 * numpy.cos(2 * math.pi * 20e6 * time)
+            + slope * time)
+    assert model_parameters.drift(time, wave, 10e-9, 110e-9) == pytest.approx(slope * 100e-9, abs=2e-6)
+
+
+def test_drift_outside_the_waveform_fails():
+    time = numpy.linspace(0, 50e-9, 51)
+    with pytest.raises(model_parameters.BenchError):
+        model_parameters.drift(time, time, 10e-9, 110e-9)
 
 
 def test_mean_of_a_ramp_between_its_points():
@@ -178,49 +184,6 @@ def test_mean_outside_the_waveform_fails():
     time = numpy.linspace(0, 10e-9, 11)
     with pytest.raises(model_parameters.BenchError):
         model_parameters.window_mean(time, time, 5e-9, 12e-9)
-
-
-# settling of the loop
-
-def amplifier(ctl, cm):
-    """A linear error amplifier: zero current at cm = 0.93 + 0.15 (ctl - 0.68), -20 uA/V in cm."""
-    return -20e-6 * (cm - 0.93 - 0.15 * (ctl - 0.68))
-
-
-def balance_rows(middle, load):
-    points = [(middle, load), (middle + 0.005, load), (middle, load + 0.005)]
-    return [[ctl, cm, amplifier(ctl, cm)] for ctl, cm in points]
-
-
-def test_newton_step_finds_the_balance():
-    # loads at 0.95 with ctl at 0.68, falling 2.75 V/V
-    slope, middle = -2.75, 0.68
-    load = 0.95
-    found = model_parameters.settled_ctl([0.65, 0.71], slope, balance_rows(middle, load))
-    ctl = found["ctl"]
-    assert amplifier(ctl, load + slope * (ctl - middle)) == pytest.approx(0.0, abs=1e-12)
-    # by hand: 20u (0.02 - 2.75 d - 0.15 d) = 0, so d = 0.02 / 2.9
-    assert ctl == pytest.approx(0.68 + 0.02 / 2.9, abs=1e-9)
-    assert found["gain"] == pytest.approx(-20e-6 * (-2.75 - 0.15), rel=1e-9)
-
-
-def test_newton_step_stays_between_the_closed_loop_values():
-    found = model_parameters.settled_ctl([0.675, 0.685], -2.75, balance_rows(0.68, 0.95))
-    assert found["ctl"] == pytest.approx(0.685)
-
-
-def test_balance_points_must_step_one_input_at_a_time():
-    rows = balance_rows(0.68, 0.95)
-    rows[2][0] += 0.005
-    with pytest.raises(model_parameters.BenchError):
-        model_parameters.settled_ctl([0.65, 0.71], -2.75, rows)
-
-
-def test_load_slope_of_two_states():
-    held = [[0.15, 0.68, 0.90], [0.15, 0.685, 0.886], [0.0, 0.68, 1.03], [0.0, 0.685, 1.014]]
-    assert model_parameters.load_slope(held) == pytest.approx(-3.0, rel=1e-9)
-    with pytest.raises(model_parameters.BenchError):
-        model_parameters.load_slope(held[:3] + [[0.0, 0.68, 1.0]])
 
 
 # decks
@@ -243,11 +206,11 @@ def test_noise_deck_without_its_trim_pins_fails():
 
 
 def test_every_deck_holds_the_whole_chain():
-    for includes in ([], ["transconductor.sp"], ["drive.sp"], ["balance.sp"]):
+    for includes in ([], ["loop.sp", "transconductor.sp"], ["drive.sp"]):
         deck = model_parameters.deck("test", ENVIRONMENT, "", includes)
         assert f".include {ROOT}/circuit/akemix.sp\n.include {ROOT}/bench/twotone.sp\n" in deck
     assert re.findall(r"^x\S*", (ROOT / "bench" / "twotone.sp").read_text(), re.M) == ["xdut"]
-    for name in ("loop.sp", "transconductor.sp", "drive.sp", "balance.sp"):
+    for name in ("loop.sp", "transconductor.sp", "drive.sp"):
         assert not re.findall(r"^x", (ROOT / "bench" / "model" / name).read_text(), re.M | re.I)
 
 
