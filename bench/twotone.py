@@ -23,7 +23,7 @@ MID_CODE = 16
 TWO_TONE_V = 0.04
 GAIN_TONE_V = 0.01
 
-# Each run starts from the operating point with the lo at its crossing and reads one window that
+# Each run starts from the operating point at the lo's starting phase and reads one window that
 # holds whole periods of 10, 20, 30 and 40 MHz. The longer record gives the error-pair gates
 # 200 ns to relax and takes four windows at 5 ps steps.
 Timing = namedtuple("Timing", "start window step")
@@ -53,13 +53,12 @@ end
 """
 
 # The quad current a side is the current of one load in if_buf, which keeps its name on the
-# extracted core. At the operating point the lo sources sit at zero, so all four switches conduct
-# as at the lo crossing.
+# extracted core. The operating point lies at the lo's starting phase of bench/twotone.sp.
 LOAD = "@n.xdut.xif.xrlp.nr1[ibody] @n.xdut.xif.xrln.nr1[ibody]"
 PROBE = """  op
   let iq_ua = -0.5e6 * (@n.xdut.xif.xrlp.nr1[ibody] + @n.xdut.xif.xrln.nr1[ibody])
-  let out_cross_v = 0.5 * (v(xdut.out_p) + v(xdut.out_n))
-  echo "probe $code $&iq_ua $&out_cross_v"
+  let out_start_v = 0.5 * (v(xdut.out_p) + v(xdut.out_n))
+  echo "probe $code $&iq_ua $&out_start_v"
 """
 PROBE_SAVES = f" v(xdut.out_p) v(xdut.out_n) {LOAD}"
 RECORD = """  let load = -0.5 * (@n.xdut.xif.xrlp.nr1[ibody] + @n.xdut.xif.xrln.nr1[ibody])
@@ -189,14 +188,14 @@ def run(options):
     print(same_draws(model_folder, ["search"] + (["gain"] if gain_codes else [])))
     print(f"whole chain at {CORNER} on transistors (IM3 and G40 at two {TWO_TONE_V * 1e3:.0f} mV tones, "
           f"G10 at one {GAIN_TONE_V * 1e3:.0f} mV tone, from {timing.start * 1e9:.0f} ns)")
-    print("  code   IM3 dBc   G40 dB   IM3-2G40 dBc   G10 dB   I_q uA a side   I_q uA at crossing   out V at crossing")
+    print("  code   IM3 dBc   G40 dB   IM3-2G40 dBc   G10 dB   I_q uA a side   I_q uA at start   out V at start")
     for each, result in search.items():
         gain_10 = f"{gains[each]:6.2f}" if each in gains else "     -"
         mean = f"{loads[each] * 1e6:13.1f}" if each in loads else f"{'-':>13s}"
-        current, level = (f"{probes[each][0]:18.1f}", f"{probes[each][1]:17.3f}") if each in probes else (f"{'-':>18s}", f"{'-':>17s}")
+        current, level = (f"{probes[each][0]:15.1f}", f"{probes[each][1]:14.3f}") if each in probes else (f"{'-':>15s}", f"{'-':>14s}")
         print(f"  {each:4d}  {result['im3_dbc']:8.2f}  {two_tone_gain(result):7.2f}  "
               f"{result['im3_dbc'] - 2 * two_tone_gain(result):13.2f}  {gain_10}  {mean}  {current}  {level}")
-    print("  I_q a side is the mean load current in the two-tone window; at the crossing, the operating point")
+    print("  I_q a side is the mean load current in the two-tone window; at start, the operating point")
     if options.search:
         passed = [each for each in SEARCH_CODES if each not in trim.usable(screened)]
         if passed:
@@ -215,7 +214,7 @@ def run(options):
     print(f"im3_2g_dbc = {search[figure_code]['im3_dbc'] - 2 * two_tone_gain(search[figure_code]):.3f}")
     if figure_code in probes:
         print(f"iq_ua = {probes[figure_code][0]:.2f}")
-        print(f"out_cross_v = {probes[figure_code][1]:.4f}")
+        print(f"out_start_v = {probes[figure_code][1]:.4f}")
 
     # the whole chain at the model's code
     print(f"chain_g40_db = {two_tone_gain(search[code]):.3f}")
@@ -239,7 +238,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--search", action="store_true", help="take the code from a whole-chain search, and show the model's beside it")
     parser.add_argument("--sweep", action="store_true", help="with --search, also the 10 mV gain at every searched code")
-    parser.add_argument("--probe", action="store_true", help="quad current a side in the window and at the lo crossing, and the out level there")
+    parser.add_argument("--probe", action="store_true", help="quad current a side in the window and at the starting operating point, and the out level there")
     parser.add_argument("--long", action="store_true", help="the longer two-tone record: 200 ns of settling, a 400 ns window, 5 ps steps")
     options = parser.parse_args()
     try:
