@@ -4,7 +4,7 @@ xbias vdd vss en trim0 trim1 trim2 trim3 trim4 ib_gm ib_err ibp_bleed ibp_cm ib_
 xgm vdd vss rf_p rf_n rf_cm out_p out_n ib_gm ib_err ibp_bleed pre gm_ff
 xquad ifx_p ifx_n lo_q_p lo_q_n out_p out_n vss quad
 xlo vdd vss lo_p lo_n lo_cm lo_q_p lo_q_n ib_lo lo_buf
-xif vdd vss ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed if_buf
+xif vdd vss ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed pre if_buf
 
 * estimated wire loads
 * Plain capacitors stand for routing until the core is drawn and extracted.

@@ -1,4 +1,4 @@
-.subckt if_buf vdd vss ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed
+.subckt if_buf vdd vss ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed pre
 
 * load resistors, 1.65 kohm, carry the whole quad current
 * Seven tenths of each load is rsil, whose +3100 ppm/K offsets the gain's fall with temperature
@@ -8,10 +8,9 @@ xrln vdd rln vss rppd w=2.53u l=4.57u
 xrlsp rlp ifx_p vss rsil w=2u l=330.6u
 xrlsn rln ifx_n vss rsil w=2u l=330.6u
 
-* if filter, 0.65 pF and the 0.1 pF across each common-mode sense resistor
-* The pole lies near 120 MHz with RL and the follower gate.
-xcfp ifx_p vss cap_cmim w=20.8u l=20.8u
-xcfn ifx_n vss cap_cmim w=20.8u l=20.8u
+* if filter
+xcfp ifx_p vss cap_cmim w=22.3u l=22.3u                  ; 0.75 pF, pole near 120 MHz with RL and the follower gate
+xcfn ifx_n vss cap_cmim w=22.3u l=22.3u
 
 * sink reference
 xmref ib_if ib_if vss vss sg13_lv_nmos w=8u l=1u ng=4
@@ -45,14 +44,14 @@ xrep6 rep10 rep11 vss rppd w=2.53u l=4.57u
 xreps6 rep11 ibp_cm vss rsil w=2u l=330.6u
 
 * load common mode, halved by the divider so that a pmos pair takes it from the quad starved
-* (loads at vdd) to the top code at ff_hot (about 0.43 V); the capacitors keep the halving flat past
-* the amplifier's gate capacitance
+* (loads at vdd) to the top code at ff_hot (about 0.43 V)
+* The 0.35 pF puts a pole near 9 MHz in the sense, so that the loop moves the quad current less
+* at the two-tone test's 10 MHz spacing. At ff_hot the loop's response there cost 1.3 dB of IM3
+* against the loop held.
 xrcmp ifx_p cm vss rhigh w=0.5u l=73.5u
 xrcmn ifx_n cm vss rhigh w=0.5u l=73.5u
 xrcmg cm vss vss rhigh w=0.5u l=36.6u
-xccmp ifx_p cm cap_cmim w=8.2u l=8.2u
-xccmn ifx_n cm cap_cmim w=8.2u l=8.2u
-xccmg cm vss cap_cmim w=11.6u l=11.6u
+xccmg cm vss cap_cmim w=16u l=16u
 
 * replica level halved alike, at six times the impedance so that it loads the replica as the
 * divider above loads the loads
@@ -67,13 +66,23 @@ xmpd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmta tail_a pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmtb tail_b pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xrdeg tail_a tail_b vss rhigh w=0.5u l=27.5u
-xmia mir rhalf tail_a vdd sg13_lv_pmos w=16u l=1u ng=8
-xmib ctl cm tail_b vdd sg13_lv_pmos w=16u l=1u ng=8
+
+* start-up boost
+* While pre is high after enable, 50 kohm in parallel with the degeneration raises the loop's
+* unity gain about 1.9 times, so that the quad current settles soon after pre. Alone the loop took
+* 640 ns from enable at ss_cold.
+xmpri preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnri preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmboost tail_a preb boost vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xrboost boost tail_b vss rhigh w=0.5u l=18.4u
+
+xmia mir rhalf tail_a vdd sg13_lv_pmos w=8u l=1u ng=4
+xmib ctl cm tail_b vdd sg13_lv_pmos w=8u l=1u ng=4
 xmma mir mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmmb ctl mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * integrator to vss, so that ctl starts low with the sink off
-xcctl ctl vss cap_cmim w=27.5u l=27.5u
+xcctl ctl vss cap_cmim w=23u l=23u
 
 * bleed control, sinks from the bleed reference
 xmsink ibp_bleed ctl ssink vss sg13_lv_nmos w=4u l=1u ng=2

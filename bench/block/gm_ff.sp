@@ -22,7 +22,7 @@ vmn out_n quad_n 0
 vlqp lo_q_p 0 {vdd-0.02}
 vlqn lo_q_n 0 {vdd-0.42}
 xquad ifx_p ifx_n lo_q_p lo_q_n quad_p quad_n 0 quad
-xif vdd 0 ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed if_buf
+xif vdd 0 ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed pre if_buf
 rload if_p if_n 10k
 cload if_p if_n 1p
 

@@ -8,7 +8,7 @@ iref vdd_bench ib_if 20u
 * rails, which the followers do not see
 iirep ibp_cm 0 16.7u
 vbleedline ibp_bleed 0 0.45
-xbuf vdd 0 ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed if_buf
+xbuf vdd 0 ifx_p ifx_n if_p if_n ib_if ibp_cm ibp_bleed 0 if_buf
 
 * quad stand-in, 100 uA a side with a differential signal current
 .param amp20=0 amp30=0
