@@ -61,14 +61,17 @@ def swapped(sequence):
 
 
 # placement: a row is a list of devices from the left, a device named n times being n equal units.
-# The cell is two halves mirrored about the middle, one for each side of the pair. Each half is a core
-# row and a bleed row drawn upside down across a channel that holds that half's out node and sense
-# node, so the two out nodes never meet. The error device in each core row is the one whose drain is
-# on that row's out node, and it stands nearest the coupling capacitors.
-# Every unit has an even finger count, so that the drains take only inner strips.
+# Four core rows are stacked A-B-B-A: the rows of out_p at the top and bottom, the rows of out_n in the
+# middle. Each device of a pair is split in two halves, one in each of its side's two rows at the same
+# x, so m1 and m2, m1s and m2s, m3s and m4s and m6 and m5 all have their centroids on the middle line
+# at the same x. The bottom half of the cell mirrors the top half about the middle. Each core row has
+# its own channel to a bleed row drawn across it, which holds half of that side's bleeds, so the out
+# nodes never meet. The two out_n channels face each other across their bleed rows at the middle.
+# The sense fingers and cascodes have five fingers a unit, the only drains on an outer strip.
 CORE = ["dummy", "m6", "m3s", "m1s", "m1", "dummy"]
-BLEED = ["dummy", "m9t", "m9", "m9", "m9", "dummy"]
-ROWS = {"core_a": CORE, "core_b": swapped(CORE), "bleed_a": BLEED, "bleed_b": swapped(BLEED)}
+BLEED = ["dummy", "m9t", "m9", "dummy"]
+ROWS = {"core_p1": CORE, "core_n1": swapped(CORE), "core_n2": swapped(CORE), "core_p2": CORE,
+        "bleed_p1": BLEED, "bleed_n1": swapped(BLEED), "bleed_n2": swapped(BLEED), "bleed_p2": BLEED}
 NMISC = ["m1r", "rr", "rcm", "rsa", "rsb", "mfb", "rfb"]
 PMISC = ["mpb"]
 # the bleeds' and the reference's resistors are single straight units: a chain would add two contact
@@ -97,7 +100,11 @@ SPINE, SPINE_PITCH = 400, 900
 # capacitors and the cores' rings, the two coupling capacitors this far apart at the middle, where
 # their plates face each other, and the reference's capacitor this far below
 MIM_PLATE = 600
-LINKS = 7500
+LINKS = 11000
+# link verticals from the capacitors' edge, with d 4 um from g5
+LINK_X = {"c": 2600, "g5": 2600, "d": 6600, "g6": 9100}
+# join verticals from the rows' rings, with out_p 4 um from c
+JOIN_X = {"out_n": 1500, "c": 3500, "out_p": 7500}
 MIM_GAP = 10000
 CERR_SPACE = 9000
 
@@ -178,13 +185,13 @@ def row_nets(sequence):
 CORE_UP, CORE_DOWN = ["c", "out_p"], ["g6", "a", "rf_p", "vdd", "vss"]
 CORE_SPACE = {"out_p": 300, "a": 300}
 BLEED_DOWN = ["s9", "s9t", "vdd", "gb"]
-core_a = Row(canvas, "core_a", "nmos", units(ROWS["core_a"], "nmos"), up=CORE_UP, down=CORE_DOWN, layers={"c": 3},
-             space=CORE_SPACE, open_top=True, up_margin=170, drain_stubs=True)
-core_b = Row(canvas, "core_b", "nmos", units(ROWS["core_b"], "nmos"), up=half_b(CORE_UP), down=half_b(CORE_DOWN), layers={"d": 3},
-             space={HALF_B.get(net, net): value for net, value in CORE_SPACE.items()}, open_top=True, up_margin=170, drain_stubs=True)
-bleed_a = Row(canvas, "bleed_a", "pmos", units(ROWS["bleed_a"], "pmos"), down=BLEED_DOWN, open_top=True)
-bleed_b = Row(canvas, "bleed_b", "pmos", units(ROWS["bleed_b"], "pmos"), down=half_b(BLEED_DOWN), open_top=True)
-cores, bleeds = (core_a, core_b), (bleed_a, bleed_b)
+cores, bleeds = {}, {}
+for side in ("p1", "n1", "n2", "p2"):
+    flip = half_b if side.startswith("n") else list
+    cores[side] = Row(canvas, f"core_{side}", "nmos", units(ROWS[f"core_{side}"], "nmos"), up=flip(CORE_UP), down=flip(CORE_DOWN),
+                      layers={flip(["c"])[0]: 3}, space={flip([net])[0]: value for net, value in CORE_SPACE.items()},
+                      open_top=True, up_margin=170, drain_stubs=True)
+    bleeds[side] = Row(canvas, f"bleed_{side}", "pmos", units(ROWS[f"bleed_{side}"], "pmos"), down=flip(BLEED_DOWN), open_top=True)
 pmisc = Row(canvas, "pmisc", "pmos", units(PMISC, "pmos"), up=["ibp_bleed"], down=["sb", "gb"])
 bleed_res = Row(canvas, "bleed_res", "nmos", units(BLEED_RESISTORS, "nmos"), up=row_nets(BLEED_RESISTORS), down=row_nets(BLEED_RESISTORS))
 nmisc = Row(canvas, "nmisc", "nmos", units(NMISC, "nmos"), up=["ib_gm", "rf_cm", "a", "b", "vss"] + row_nets(NMISC), down=["vss", "ar", "ib_gm", "a", "b"] + row_nets(NMISC))
@@ -202,19 +209,31 @@ def outer(row):
     return row.box(row.outer)
 
 
-# the two cores back to back at the middle, their gate tracks facing, each bleed row upside down
-# across its channel
-core_a.place(main, 0, 0)
-core_b.place(main, 0, outer(core_a).bottom - ROW_SPACE // 2 + core_b.outer.bottom, mirror=True)
-bleed_x = (core_a.width - bleed_a.width) // 2
-bleed_a.place(main, bleed_x, core_a.active_top + CHANNEL + bleed_a.active_top, mirror=True)
-edge_b = core_b.transform.disp.y - core_b.active_top
-bleed_b.place(main, bleed_x, edge_b - CHANNEL - bleed_b.active_top)
-middle = (outer(core_a).bottom + outer(core_b).top) // 2
-pmisc.place(main, core_a.width - pmisc.width, outer(bleed_a).top + ROW_SPACE + 500 - pmisc.outer.bottom)
-bleed_res.place(main, 0, outer(pmisc).top + ROW_SPACE + 500 - bleed_res.outer.bottom)
-nmisc.place(main, 0, outer(bleed_b).bottom - ROW_SPACE - 500 - nmisc.outer.top)
+# the top half from the middle up: the out_n bleed row, its channel, the out_n core upside down, the
+# out_p core back to back with it, its channel and the out_p bleed row upside down; the bottom half
+# is its mirror image
+middle = 0
+core_p1, core_n1, core_n2, core_p2 = (cores[side] for side in ("p1", "n1", "n2", "p2"))
+bleed_x = (core_p1.width - bleeds["p1"].width) // 2
 
+
+def stack(row, partner, x, y, mirror):
+    """The row in the top half and its partner in the mirror image below the middle."""
+    row.place(main, x, y, mirror)
+    partner.place(main, x, 2 * middle - y, not mirror)
+
+
+y = middle + ROW_SPACE // 2 - bleeds["n1"].outer.bottom
+stack(bleeds["n1"], bleeds["n2"], bleed_x, y, False)
+y += bleeds["n1"].active_top + CHANNEL + core_n1.active_top
+stack(core_n1, core_n2, 0, y, True)
+y += -core_n1.outer.bottom + ROW_SPACE // 2 - core_p1.outer.bottom
+stack(core_p1, core_p2, 0, y, False)
+y += core_p1.active_top + CHANNEL + bleeds["p1"].active_top
+stack(bleeds["p1"], bleeds["p2"], bleed_x, y, True)
+pmisc.place(main, core_p1.width - pmisc.width, outer(bleeds["p1"]).top + ROW_SPACE + 500 - pmisc.outer.bottom)
+bleed_res.place(main, 0, outer(pmisc).top + ROW_SPACE + 500 - bleed_res.outer.bottom)
+nmisc.place(main, 0, outer(bleeds["p2"]).bottom - ROW_SPACE - 500 - nmisc.outer.top)
 
 def mim(name, x, y):
     """A MIM with its lower left corner at (x, y); returns its bottom plate."""
@@ -272,37 +291,57 @@ def link(plate, net, x, levels):
 # coupling capacitors left of the cores, cc5 above the middle and cc6 below, facing each other across
 # a gap at the middle
 coupling = nm(DEVICES["cc5"][1])
-mim_right = outer(core_a).left - LINKS
+mim_right = outer(core_p1).left - LINKS
 cc5 = mim("cc5", mim_right - coupling, middle + MIM_GAP // 2 + MIM_PLATE)
 cc6 = mim("cc6", mim_right - coupling, middle - MIM_GAP // 2 - MIM_PLATE - coupling)
 
-# each sense node leaves its channel straight for its own capacitor; each error gate crosses the
-# middle to the other one, the two gates on verticals of their own
-x_sense = mim_right + 2600
-x_gate = {"g5": mim_right + 2600, "g6": mim_right + 5600}
-for net, core, plate in (("c", core_a, cc5), ("d", core_b, cc6)):
-    y = core.y("up", net)
-    extend(y, x_sense, core.span("up", net)[0], 3)
-    down_to(x_sense, y, 3)
-    link(plate, net, x_sense, [y])
-for net, core, plate in (("g5", core_b, cc5), ("g6", core_a, cc6)):
-    y = core.y("down", net)
-    extend(y, x_gate[net], core.span("down", net)[0])
-    down_to(x_gate[net], y, 2)
-    link(plate, net, x_gate[net], [y])
+# links to the coupling capacitors, each net on a vertical of its own that joins its two rows; the
+# upper row's sense node runs straight to cc5, and the lower row's joins it on the right
+x_link = {net: mim_right + offset for net, offset in LINK_X.items()}
+y_c = core_p1.y("up", "c")
+extend(y_c, x_link["c"], core_p1.span("up", "c")[0], 3)
+down_to(x_link["c"], y_c, 3)
+link(cc5, "c", x_link["c"], [y_c])
+for net, way, rows, plate in (("d", "up", (core_n1, core_n2), cc6), ("g5", "down", (core_n1, core_n2), cc5),
+                              ("g6", "down", (core_p1, core_p2), cc6)):
+    levels = []
+    for core in rows:
+        y, layer = core.y(way, net), core.tracks[(way, net)][3]
+        extend(y, x_link[net], core.span(way, net)[0], layer)
+        down_to(x_link[net], y, layer)
+        levels.append(y)
+    link(plate, net, x_link[net], levels)
 
-# bleed drains onto the out track of their channel, which runs out to the port on the right edge
-out_reach = {}
-for core, bleed, net in zip(cores, bleeds, ("out_p", "out_n")):
+# joins right of the rows: out_n across its two bleed rows at the middle, then the sense node and
+# out_p of the outer rows over the whole stack, on Metal5 to couple least to the tracks they cross
+right = max(outer(row).right for row in list(cores.values()) + list(bleeds.values()))
+x_join = {net: right + offset for net, offset in JOIN_X.items()}
+joined = {net: [] for net in x_join}
+for side, core in cores.items():
+    net = "out_p" if side.startswith("p") else "out_n"
     level = core.y("up", net)
-    out_reach[net] = [level] + list(core.span("up", net))
-    for x, y, pin_net, way, role in bleed.pins():
+    xs = list(core.span("up", net))
+    # bleed drains onto the out track of their channel
+    for x, y, pin_net, way, role in bleeds[side].pins():
         inward = 1 if way == "down" else -1
         landing = y + inward * 145
         canvas.box("metal1", x - 145, y, x + 145, y + inward * 290)
         canvas.via_stack(x, landing, 1, 2)
         canvas.box("metal2", x - TRACK // 2, level, x + TRACK // 2, landing)
-        out_reach[net].append(x)
+        xs.append(x)
+    extend(level, min(xs), x_join[net])
+    canvas.via_stack(x_join[net], level, 2, 5)
+    joined[net].append(level)
+    if net == "out_p":
+        level = core.y("up", "c")
+        extend(level, core.span("up", "c")[1], x_join["c"], 3)
+        canvas.via_stack(x_join["c"], level, 3, 5)
+        joined["c"].append(level)
+canvas.via_stack(x_join["out_n"], middle, 2, 5)
+joined["out_n"].append(middle)
+for net, levels in joined.items():
+    canvas.box("metal5", x_join[net] - 150, min(levels) - 250, x_join[net] + 150, max(levels) + 250)
+out_ports = {"out_p": core_p1.y("up", "out_p"), "out_n": middle}
 
 # error-pair bias on the far side of the capacitors: the inverter and the reference at the middle,
 # each gate's rows beside its capacitor, their gate tracks towards it
@@ -329,7 +368,7 @@ for net, plate in (("g5", cc5), ("g6", cc6)):
 
 # spines for everything else: one Metal4 line a net, right of the cores for their nets and left of
 # the bias for its own
-groups = {"right": (core_a, core_b, bleed_a, bleed_b, pmisc, bleed_res, nmisc),
+groups = {"right": tuple(cores.values()) + tuple(bleeds.values()) + (pmisc, bleed_res, nmisc),
           "left": (middle_p, middle_n) + gate_rows["g5"] + gate_rows["g6"]}
 reach = {}
 spine_x = {}
@@ -341,7 +380,7 @@ for group, rows in groups.items():
     nets = [net for net in nets if count[net] > 1 or net in PORTS]
     nets = sorted(nets, key=lambda net: (net not in ("vss", "vdd"), net))
     if group == "right":
-        start = max(outer(row).right for row in rows) + 2500
+        start = max([outer(row).right + 2500 for row in rows] + [x_join["out_p"] + 2000])
     else:
         start = min(outer(row).left for row in rows) - 2500
     for index, net in enumerate(nets):
@@ -398,10 +437,10 @@ for (group, net), levels in reach.items():
     if net in PORTS and (net not in ("vdd", "vss") or group == "right"):
         canvas.label("metal4", net, x - SPINE // 2, min(levels) - 400, x + SPINE // 2, min(levels) - 400 + SPINE)
 
-# out ports on the right edge, facing the quad, each its channel's track run out under the spines
+# out ports on the right edge, facing the quad, each run out from its join under the spines
 port_x = right_edge + 500
-for net, (level, *xs) in out_reach.items():
-    extend(level, min(xs), port_x)
+for net, level in out_ports.items():
+    extend(level, x_join[net], port_x)
     canvas.label("metal2", net, port_x - TRACK, level - TRACK // 2, port_x + TRACK // 2, level + TRACK // 2)
 
 canvas.write(output)
