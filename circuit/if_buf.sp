@@ -68,13 +68,12 @@ xmtb tail_b pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xrdeg tail_a tail_b vss rhigh w=0.5u l=27.5u
 
 * start-up boost
-* While pre is high after enable, 50 kohm in parallel with the degeneration raises the loop's
-* unity gain about 1.9 times, so that the quad current settles soon after pre. Alone the loop took
-* 640 ns from enable at ss_cold.
+* While pre is high after enable, a switch and 3 kohm across the degeneration raise the loop's
+* unity gain about fivefold. Without it the quad current took 640 ns from enable at ss_cold.
 xmpri preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnri preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmboost tail_a preb boost vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xrboost boost tail_b vss rhigh w=0.5u l=18.4u
+xmboost tail_a preb boost vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xrboost boost tail_b vss rhigh w=0.5u l=1u
 
 xmia mir rhalf tail_a vdd sg13_lv_pmos w=8u l=1u ng=4
 xmib ctl cm tail_b vdd sg13_lv_pmos w=8u l=1u ng=4
@@ -82,7 +81,7 @@ xmma mir mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmmb ctl mir vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * integrator to vss, so that ctl starts low with the sink off
-xcctl ctl vss cap_cmim w=23u l=23u
+xcctl ctl vss cap_cmim w=27.5u l=27.5u
 
 * bleed control, sinks from the bleed reference
 xmsink ibp_bleed ctl ssink vss sg13_lv_nmos w=4u l=1u ng=2

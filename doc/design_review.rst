@@ -238,3 +238,64 @@ was read once more. The gain row is now taken at the trimmed code, which is stri
        whole chain's draws (sample 4: code 11 against 28) at four times the run time, which CI's
        budget does not allow; trim_code_mismatch stays pending.
      - trim on 10 samples at tt; ``make mismatch`` for the whole chain
+
+Review of the drawn core
+------------------------
+
+The revision with gm_ff and quad drawn was run again as CI runs it, and its whole chain at the trim
+procedure's codes with the extracted core and the schematic, with a split of the supply current by
+block. The plan was fixed again and no limit was eased. Findings 30 to 32 concern the power-down
+and the quadrature pair, which are not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 24
+     - The drawn core lost about 1.5 dB of gain against the schematic, and the followers lost
+       0.78 dB to their body effect.
+     - Blocked conv_gain and function_tt
+     - The followers sit in the kit's isolbox with the body at the source. gm_ff was redrawn as a
+       common-centroid stack of four core rows whose out nodes never share a channel; the loss is
+       0.92 dB at tt (runs/extracted_gain_attempts.txt, four attempts), against the plan's 0.6 dB.
+     - twotone on the extracted core at every corner; runs/extracted_gain_attempts.txt
+   * - 25
+     - The quad current was the difference of the pair's and the bleeds' currents and spread
+       fourfold over the corners at code 16.
+     - Left the trim no room in trim_code and trim_code_mismatch
+     - A common-mode loop in if_buf holds the loads' drop at a replica's (six loads carrying a dac
+       current of 4 units and a one-unit step), so the quad current is 48 + 12 uA a code a side,
+       within -12% to +23% of tt over the corners at code 16 with the reference's spread. The loop
+       senses through a 9 MHz pole and crosses near 2 MHz, because at the tone spacing it would
+       otherwise move the quad current and cost up to 4.5 dB of IM3.
+     - stability (cm_loop_overshoot, cm_loop_regulation, replica_headroom); startup reads the quad
+       current; make sweep
+   * - 26
+     - The trim reference left regulation from code 20 at ss_cold.
+     - The code stopped moving the quad current where the trim needed it
+     - The code bleed hangs from the bleed reference, which the loop sets, and the trim reference
+       is gone. The dac's replica output stays above 0.42 V at every code and corner.
+     - stability (replica_headroom over codes 0 to 31)
+   * - 27
+     - The supply row was taken at code 16, and each code added about 1.1% of the supply.
+     - Hid a miss at the trimmed code
+     - The supply bench runs at code 27. The error dac's span is 18 fixed units and a 0.375-unit
+       step, about 0.5% of the supply a code.
+     - supply at every process, code 27
+   * - 28
+     - The model's block decks drew other mismatch than the whole chain.
+     - Blocked trim_code_mismatch
+     - Every deck of a trim run holds the whole top cell, so it draws the sample's own
+       realisation.
+     - trim on 10 samples at tt; make mismatch
+   * - 29
+     - IM3 kept only 0.6 to 1.6 dB of margin on the schematic.
+     - Lost margin
+     - The targets are IM3 at most -46.5 dBc on both levels at the trimmed code.
+     - twotone; make mismatch; make crossings
+
