@@ -5,18 +5,19 @@ macro for the low-IF Bluetooth LE receiver of a wireless microcontroller on IHP 
 sg13_lv devices from one 1.2 V supply (1.14 to 1.26 V, -40 to 85 C). Its transconductor is
 linearised by feedforward error cancellation: a pseudo-differential error pair senses the
 gate-source error of the degenerated input pair through sense fingers and sense cascodes, and adds
-a current that cancels it. A 5-bit trim word sets the error pair's current, and through a code
-bleed that carries only part of it, the quad's current. The chain's IM3 then has a minimum against
-the code between the quad's modulation depth and the on switches' V_DS at the IF minimum, and the
-trim finds it at each part's process.
+a current that cancels it. A 5-bit trim word sets the error pair's current and, through a
+common-mode loop on the IF loads whose replica carries a second output of the trim DAC, the quad's
+current (48 + 12 uA a code a side). The chain's IM3 then has a minimum against the code between
+the quad's modulation depth and the on switches' V_DS at the IF minimum, and the trim finds it at
+each part's process.
 
 ```
  rf_p/rf_n --> gm_ff --out_p/out_n--> quad --ifx_p/ifx_n--> if_buf --> if_p/if_n (1 pF || 10 kohm)
- (100 ohm,     M1-M2, sense fingers,     ^ lo_q_p/lo_q_n      RL, C_IF, source followers
-  rf_cm)       M3s-M4s, M5-M6, bleeds    |
-               ^ ib_gm ib_err        lo_buf <-- lo_p/lo_n (300 mV pk diff, 25 ohm a side, lo_cm)
-               ^ ibp_bleed ibp_trim      ^ ib_lo             ^ ib_if
-               +------------------- bias <-- en, trim[4:0]
+ (100 ohm,     M1-M2, sense fingers,     ^ lo_q_p/lo_q_n      RL, C_IF, followers in isolboxes,
+  rf_cm)       M3s-M4s, M5-M6, bleeds    |                    common-mode loop and replica
+               ^ ib_gm ib_err        lo_buf <-- lo_p/lo_n     ^ ib_if ibp_cm
+               ^ ibp_bleed <---------- ^ ib_lo ---------------+ (the loop sinks from ibp_bleed)
+               +------------------- bias <-- en, trim[4:0]     (pre to gm_ff and if_buf)
 ```
 
 ## Results
