@@ -67,7 +67,7 @@ HEAD = """akemix model parameters, {title}
 .end
 """
 
-LEVELS = """save v(xdut.out_p) v(xdut.out_n) v(xdut.xif.ctl) vdd#branch
+LEVELS = """save v(xdut.out_p) v(xdut.out_n) v(xdut.xif.ctl)
 alterparam tone = 0
 foreach code {codes}
   alterparam code = $code
@@ -83,7 +83,6 @@ end
 HELD_SETUP = """alterparam code = {code}
 alterparam level = {level:.6f}
 alterparam ctl = {ctl:.6f}
-alterparam rhold = 1
 alterparam tone = {tone}
 reset
 {draws}
@@ -398,13 +397,13 @@ def quad_chain(folder, environment, transconductor_results):
     return results
 
 
-def fit_quad(current_low, current_high, tone_low, tone_high, product_low, product_high,
-             low_if=LOW_HZ - LO_HZ, high_if=HIGH_HZ - LO_HZ):
+def fit_quad(current_low, current_high, tone_low, tone_high, product_low, product_high):
     """Conversion k at dc, if pole and third-order term c3 of the quad chain.
 
     u = i + c3 |i|^2 i, then y = k u / (1 + j f / f_if). The tones' own compression is taken out of
     k by a few passes, and c3 is taken from the worse product.
     """
+    low_if, high_if = LOW_HZ - LO_HZ, HIGH_HZ - LO_HZ
     product_low_if, product_high_if = 2 * low_if - high_if, 2 * high_if - low_if
     c3 = 0j
     for _ in range(4):
