@@ -24,10 +24,11 @@ TWO_TONE_V = 0.04
 GAIN_TONE_V = 0.01
 
 # Each run starts from the operating point at the lo's starting phase and reads one window that
-# holds whole periods of 10, 20, 30 and 40 MHz. The longer record gives the error-pair gates
-# 200 ns to relax and takes four windows at 5 ps steps.
+# holds whole periods of 10, 20, 30 and 40 MHz. The common-mode loop settles with a time constant
+# of 50 to 100 ns, so the short run waits 100 ns; from 60 ns IM3 read up to 0.7 dB worse at ff_hot.
+# The longer record gives the error-pair gates 200 ns to relax and takes four windows at 5 ps steps.
 Timing = namedtuple("Timing", "start window step")
-SHORT = Timing(60e-9, 100e-9, "10p")
+SHORT = Timing(100e-9, 100e-9, "10p")
 LONG = Timing(200e-9, 400e-9, "5p")
 
 DECK = """akemix {title}

@@ -183,6 +183,13 @@ Extracted core lost 3.1 dB of gain (tt)
    1.4 to 1.6 dB, of which about 0.4 dB is the coupling capacitors' own plates
    (runs/extracted_gain_attempts.txt).
 
+Drawn core not common-centroid after the gain redraw
+   The redraw that cut the extracted core's loss from 1.57 to 0.80 dB placed every device on out_p
+   in one row and every device on out_n in the other, so M1-M2 and M5-M6 were matched by mirror
+   symmetry only. gm_ff is now a stack of four core rows, out_p outside and out_n inside, with each
+   pair split between its two rows about the middle line, and the loss is 0.92 dB at tt
+   (runs/extracted_gain_attempts.txt, attempt 4).
+
 IF buffer
 ---------
 
@@ -238,6 +245,16 @@ Loop offset 86 mV (tt)
    v_ds, 5% of mirror error became 43 mV at the halved input. The mirror is 2u/2u, which puts its
    diode near the sink's gate voltage, and the degeneration 150 kohm. The offset is 6 to 8 mV at
    code 16 and at most 20 mV over codes 0 to 31.
+
+Loop at 2 MHz took 640 ns from enable (ss_cold)
+   The integrator starts at ground with the sink off, so the quad current starts high and the loop
+   ramps ctl through the sink's threshold before it regulates. With the 9 MHz sense pole the quad
+   current came within 5% only 640 ns after enable. While pre is high a switch and 3 kohm now short
+   most of the amplifier's degeneration, about five times the unity gain, and the integrator is
+   1.14 pF. A larger integrator (1.6 pF) kept 0.3 dB more IM3 at ff_hot but left the loop's sink
+   outside 5% until 650 ns, and a boost stretched past pre rang. Enable settling is 466 ns at
+   ss_cold on the schematic. The 1.14 pF loop gives -46.08 dBc at ff_hot, code 12, against
+   -46.48 dBc with its integrator held, and -45.37 dBc at 0.8 pF (400 ns runs).
 
 LO buffer and quad
 ------------------
