@@ -14,15 +14,19 @@ xmt3n trimb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmt4p trimb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmt4n trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* beta multiplier, 20 uA a branch, k = 4
+* beta multiplier, 20 uA a branch, k = 3
 * nmos unit w=1u l=2u and pmos unit w=2u l=1u carry 2 uA each in every mirror below
 xm1 nlow nbias vss vss sg13_lv_nmos w=10u l=2u ng=10
 xm1c nbias ncas nlow vss sg13_lv_nmos w=20u l=0.5u ng=10
-xm2 pbias nbias degen vss sg13_lv_nmos w=40u l=2u ng=40
+xm2 pbias nbias degen vss sg13_lv_nmos w=90u l=6u ng=30
 xm3 nbias pbias vdd vdd sg13_lv_pmos w=19.7u l=1u ng=10
 xm4 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-* rsil's +3100 ppm/K offsets the thermal voltage, so the current holds over temperature
-xrdegen degen vss vss rsil w=0.5u l=364u
+xrdegen degen vss vss rppd w=1u l=21.4u
+
+* xm2 is three times longer than xm1, and the difference of their thresholds adds to the drop
+* across xrdegen. The kit's corners move that difference against rppd, so with ff devices and bcs
+* passives the current is 3 % above typical at 27 C (23 % with an rsil resistor and equal lengths),
+* while at ss_cold and ff_hot it stays within 4 % of the older core.
 
 * xm3 drains straight into nbias. A level-shift diode there left xm3 near its saturation
 * edge at ss_cold and the nmos outputs 5 % low. xm3 is 1.5 % narrower than xm4 because it
@@ -99,8 +103,10 @@ xmi2n preb rampb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi3p pre preb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmi3n pre preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* fixed outputs, 10 units each but the bleed
-xmgm ib_gm pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
+* fixed outputs, 10 units each but ib_gm and the bleed
+* ib_gm has 8 units. The pair and its sense fingers then draw a fifth less, which improves IM3
+* at tt and costs about 0.25 nV/rtHz of noise at ff_hot.
+xmgm ib_gm pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 xmlo ib_lo pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmif ib_if pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 * the bleed's fixed part, 7 units, with the common-mode loop in if_buf sinking the rest
