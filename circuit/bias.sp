@@ -18,15 +18,16 @@ xmt4n trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * nmos unit w=1u l=2u and pmos unit w=2u l=1u carry 2 uA each in every mirror below
 xm1 nlow nbias vss vss sg13_lv_nmos w=10u l=2u ng=10
 xm1c nbias ncas nlow vss sg13_lv_nmos w=20u l=0.5u ng=10
-xm2 pbias nbias degen vss sg13_lv_nmos w=90u l=6u ng=30
+xm2 pbias nbias degen vss sg13_lv_nmos w=60u l=4u ng=15
 xm3 nbias pbias vdd vdd sg13_lv_pmos w=19.7u l=1u ng=10
 xm4 pbias pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xrdegen degen vss vss rppd w=1u l=21.4u
+xrdegen degen vss vss rppd w=1u l=21u
 
-* xm2 is three times longer than xm1, and the difference of their thresholds adds to the drop
-* across xrdegen. The kit's corners move that difference against rppd, so with ff devices and bcs
-* passives the current is 3 % above typical at 27 C (23 % with an rsil resistor and equal lengths),
-* while at ss_cold and ff_hot it stays within 4 % of the older core.
+* xm2 is twice as long as xm1, and the difference of their thresholds adds to the drop across
+* xrdegen. The kit's corners move that difference against rppd, so with ff devices and bcs passives
+* the current is 4 % above typical at 27 C (23 % with an rsil resistor and equal lengths), while at
+* ss_cold and ff_hot it stays within 4 % of the older core. A longer xm2 spreads less but loads nbias
+* enough to damp the start-up overshoot that the core sense waits on, and ready then comes too late.
 
 * xm3 drains straight into nbias. A level-shift diode there left xm3 near its saturation
 * edge at ss_cold and the nmos outputs 5 % low. xm3 is 1.5 % narrower than xm4 because it
@@ -109,9 +110,11 @@ xmi3n pre preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmgm ib_gm pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 xmlo ib_lo pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmif ib_if pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-* the bleed's fixed part, 7 units, with the common-mode loop in if_buf sinking the rest
-xmbleed bleedlow nbias vss vss sg13_lv_nmos w=7u l=2u ng=7
-xmbleedc ibp_bleed ncas bleedlow vss sg13_lv_nmos w=14u l=0.5u ng=7
+* the bleed's fixed part, 5 units, with the common-mode loop in if_buf sinking the rest
+* ib_gm at 8 units lowers the bleed that the loads need. With 7 units here the loop's sink fell to
+* half its current, and the quad current settled 140 ns later after enable at ss_cold.
+xmbleed bleedlow nbias vss vss sg13_lv_nmos w=5u l=2u ng=5
+xmbleedc ibp_bleed ncas bleedlow vss sg13_lv_nmos w=10u l=0.5u ng=5
 
 * trim dac, pmos side
 * 18 fixed units and a 0.375-unit lsb, so the output is 48 uA (1 + (code - 16)/64) and a code moves

@@ -24,8 +24,8 @@ xisop if_p vdd vss isolbox w=22u l=14u
 xison if_n vdd vss isolbox w=22u l=14u
 
 * follower sinks
-xmkp if_p ib_if vss vss sg13_lv_nmos w=96u l=1u ng=48  ; 12 x ib_if, low density keeps vdsat at 0.12 to 0.18 V
-xmkn if_n ib_if vss vss sg13_lv_nmos w=96u l=1u ng=48
+xmkp if_p ib_if vss vss sg13_lv_nmos w=88u l=1u ng=44  ; 11 x ib_if, low density keeps vdsat at 0.12 to 0.18 V
+xmkn if_n ib_if vss vss sg13_lv_nmos w=88u l=1u ng=44
 
 * common-mode loop on the loads
 * The bleed in gm_ff takes the difference of the pair's and the error pair's currents and the quad
