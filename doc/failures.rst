@@ -345,13 +345,16 @@ Reference 33% low at ss_cold and 42% high at ff_hot
    capacitance. The gain margin at ff_hot is about 0.1 dB.
 
 Supply current 6.20 mA with ff devices and bcs passives (limit 5.4)
-   Every current follows the reference, which runs 1.23 times its typical value there, 1.16 of it
-   from rsil's bcs spread and the rest from the beta multiplier's moderate inversion. gm_ff draws
-   70% of the supply. A weak-inversion reference core gave 6.05 mA. Adding a 720 uA lo tail and
-   10-unit if sinks gave 5.69 mA and -46.11 dBc at tt, and a 560 uA tail with 8-unit sinks 5.42 mA
-   with -45.32 dBc and 8.30 dB. None of the three is in the circuits. The row stays pending, since
-   the reference would have to stay within 1.07 of typical with resistors that spread 10 to 16%
-   (runs/supply_current_attempts.txt).
+   Every current followed the reference, which ran 1.23 times its typical value there, 1.16 of it
+   from rsil's bcs spread. Three attempts on the earlier circuit (a weak-inversion reference core,
+   smaller lo and if currents) reached 6.05 mA while holding IM3, and the row stayed pending. With
+   the supply bench at code 27 the common-mode loop's circuit drew 6.38 mA. The reference's xm2 is
+   now 60u/4u with rppd degeneration, whose threshold difference against the 2u xm1 moves against
+   the resistor's spread in the kit's corners, so the reference runs 1.04 times typical with ff
+   devices and bcs passives at 27 C and 0.85 and 1.20 at ss_cold and ff_hot. With ib_gm at 8
+   units, a 920 uA lo tail and 11-unit follower sinks the supply is 4.71, 4.39 and 5.14 mA at tt,
+   ss and ff (1.2 V, 27 C, code 27). A 90u/6u xm2 damped the core's start-up overshoot, which the
+   core sense relies on, and delayed pre to 486 ns at ss_cold (runs/supply_current_attempts.txt).
 
 Model and trim procedure
 ------------------------
