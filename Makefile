@@ -58,10 +58,10 @@ crossings:
 	status=$$?; for run in build/crossings/spec/*/*/; do [ -f $${run}run.log ] || { echo "error: no run.log in $$run" >&2; exit 1; }; echo "$${run}run.log"; grep -E '^[a-z][a-z0-9_]* = ' $${run}run.log; done > build/crossings/figures.txt || exit 1; \
 	$(call RECORD,signoff sim bench/block/crossings.toml,schematic,build/crossings.log build/crossings/figures.txt) > runs/crossings.txt; exit $$status
 
-mismatch:
+mismatch: layout
 	mkdir -p build
-	signoff sim bench/block/blocks.toml mismatch --schematic --corner tt --samples 10 -j $(or $(JOBS),8) --out build/mismatch > build/mismatch.log; \
-	status=$$?; $(call RECORD,signoff sim bench/block/blocks.toml mismatch --samples 10,schematic,build/mismatch/spec/mismatch/*/command.log build/mismatch.log) > runs/mismatch_tt.txt; exit $$status
+	signoff sim bench/block/extracted.toml mismatch --corner tt --samples 10 -j $(or $(JOBS),8) --out build/mismatch > build/mismatch.log; \
+	status=$$?; $(call RECORD,signoff sim bench/block/extracted.toml mismatch --samples 10,extracted core,build/mismatch/spec/mismatch/*/command.log build/mismatch.log) > runs/mismatch_tt.txt; exit $$status
 
 # the model at each corner from the trim bench's block benches on the extracted core: IM3 against
 # code and against level, and the gain against the if frequency

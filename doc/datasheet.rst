@@ -6,10 +6,13 @@ the low-IF Bluetooth LE receiver of a wireless microcontroller on IHP SG13G2. It
 1.2 V supply (1.14 to 1.26 V) with sg13_lv devices, from -40 to 85 C. A degenerated input pair
 with sense fingers drives the quad, and a pseudo-differential error pair, fed from the sense nodes
 through MIM capacitors, adds the current that cancels the pair's gate-source error (feedforward
-error cancellation). A 5-bit trim word sets the error pair's current and, through a code bleed
-that carries part of it, the quad's current. The chain's IM3 then has a minimum against the code
-between the quad's modulation depth and the on switches' V_DS at the IF minimum, and the trim
-places it at each part's process.
+error cancellation). PMOS bleeds take most of the pair's current off the quad, and a common-mode
+loop in the IF buffer sets them so that the loads' drop equals that of a replica of six loads
+carrying a DAC current. The quad current is therefore 48 + 12 uA a code a side at typical,
+following the reference over the corners. A 5-bit trim word sets that DAC and, in a narrower span,
+the error pair's current. The chain's IM3 has a minimum against the code between the quad's
+modulation depth and the on switches' V_DS at the IF minimum, and the trim places it at each
+part's process, near code 15 at every corner.
 
 .. code-block:: text
 
@@ -59,10 +62,15 @@ Operation
 
 With en low every bias current is off. When en rises, the self-biased beta-multiplier reference
 starts through its start-up branch, and the start-up pulse pre holds the error-pair gates at their
-bias for 200 to 300 ns while the sense nodes settle. Every bias current is within 5 % of its final
-value within 500 ns of the enable edge at every corner, and within 500 ns of the end of a supply
-ramp with en held high. The trim code is meant to be set before use. Its settling after a change
-was not simulated beyond the trim reference's step response (runs/stability.txt).
+bias for 200 to 330 ns while the sense nodes settle. During pre the common-mode loop runs about
+five times faster, so the quad current settles with the bias. Every bias current, the quad current
+and the loop's own sink are within 5 % of their final values within 500 ns of the enable edge at
+every corner, and within 500 ns of the end of a supply ramp with en held high. The trim code is
+meant to be set before use.
+
+The common-mode loop senses the loads through a 9 MHz pole and crosses near 2 MHz, so that it does
+not move the quad current at a two-tone test's 10 MHz spacing. It holds the loads' common mode
+within 15 mV of the replica at every code from 0 to 31.
 
 Trim procedure
 --------------
@@ -130,14 +138,15 @@ frequency, so a tone at f_LO + f appears at the IF output at f. Its equations ar
     y = k u / (1 + j f / f_IF)     conversion to the IF and the IF pole
 
 with g1, g3, c3 and k complex, so that the transconductor's term and the quad chain's term add with
-their phases. The parameters are taken at codes 0, 4, 8, ..., 28 and 31 from block benches of the
-corner (bench/model_parameters.py), and interpolated between them. gm_ff is held at the mean of its
-out node's levels with the LO frozen and at the LO crossing, which gives its Norton current, out
-admittance and third-order term (the latter at codes 0, 16 and 31). The quad with lo_buf and
-if_buf is then driven by that Norton current and admittance, with the quad current of each code,
-and gives c3 and k. The model also carries the supply current of each code and the input-referred
-noise from the noise bench at code 16. It adds that noise at the input when its NOISE_SEED is not
-zero.
+their phases. The parameters are taken at codes 0, 12, 16, 28 and 31 (bench/model_parameters.py)
+and interpolated between them. Every deck holds the whole top cell, so that a mismatch sample's
+decks draw the whole chain's realisation, and reaches its inner nets with plain sources: gm_ff with
+its out nodes and the loads held at the out level and the loop's integrator held, which gives its
+Norton current, out admittance and third-order term (the last at code 16), and the quad chain with
+the RF at rest and gm_ff's measured RF currents injected at the out nodes, which gives c3 and k
+with the loop running. The model also carries the supply current of each code and the
+input-referred noise from the noise bench at each of those codes. It adds that noise at the input
+when its NOISE_SEED is not zero.
 
 Results
 -------
@@ -272,19 +281,22 @@ their extracted netlists (capacitance only) stand in every run of the sign-off, 
 and if_buf stay schematics. The schematic figures come from the same benches with every block as a
 schematic. Transient runs hold no device noise.
 
-The two-tone runs take a 100 ns window after 60 ns of settling. A longer run on the extracted core
-at tt (200 ns of settling, a 400 ns window, 5 ps steps) is recorded in runs/im3_extracted_tt.txt.
+The two-tone runs start with the LO at 30 degrees, where the out nodes' operating point lies near
+their level averaged over the LO cycle, and take a 100 ns window after 100 ns of settling. A
+longer run on the extracted core at tt (200 ns of settling, a 400 ns window, 5 ps steps) is
+recorded in runs/im3_extracted_tt.txt.
 
 The noise figure is an estimate from ``.noise`` with the quad frozen (lo_p - lo_n held at
 +300 mV), split at the quad: the devices ahead of it are taken at the LO's sidebands and folded by
 pi^2/8, the devices after it at 2 MHz over a conversion-gain estimate. It leaves out the switches'
 own noise during the transitions and the LO buffer's noise.
 
-The trim code comes from the trim procedure on the model, whose parameters come from the block
-benches of the same corner or mismatch sample. Its mismatch samples are fixed-seed draws of those
-block benches, which ngspice draws in netlist order, so they are not the whole chain's draws of the
-same seed. Records too long for the sign-off use the model: IM3 against code and against level,
-and the gain against the IF frequency, at each corner (runs/model_records.txt).
+The trim code comes from the trim procedure on the model, whose parameters come from decks of the
+whole chain at the same corner or mismatch sample, so each sample's decks hold one realisation.
+The decks give the common-mode loop 10 ns before their window, which moved the model's null by up
+to 1.9 codes on one schematic sample against 100 ns (runs/trim_code_attempts.txt). Records too
+long for the sign-off use the model: IM3 against code and against level, and the gain against the
+IF frequency, at each corner (runs/model_records.txt).
 
 Not simulated: the LO buffer's and the switches' transition noise, inductance of the wiring,
 the extracted bias, lo_buf and if_buf, and a trimmed part's drift after the trim over temperature
