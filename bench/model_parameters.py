@@ -21,13 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import im3  # noqa: E402
 
-# Each code costs a whole-chain run, about a minute of CPU on the extracted core. The minimum lay
-# near code 11 at ff_hot, 16 at tt and 28 at ss_cold on the schematic; against all nine codes of
-# 0, 4, ..., 28, 31 these five moved the null by at most 0.3 codes at the three corners and two tt
-# samples. gm_ff's own term is a twentieth of the quad's and moves by a third over the codes, so
+# Each code costs a whole-chain run, about a minute of CPU on the extracted core. Codes 20 and 24
+# stay in: with 0, 12, 16, 28 and 31 alone the model interpolated across the gain's turn between 16
+# and 28 on the extracted core at ff_hot and picked code 25, where the whole chain gave -40.8 dBc. gm_ff's own term is a twentieth of the quad's and moves by a third over the codes, so
 # it is taken at code 16 alone. The noise bench reads several times its mid-code figure at the end
 # codes of some samples, so it runs at every code.
-CODES = (0, 12, 16, 28, 31)
+CODES = (0, 12, 16, 20, 24, 28, 31)
 TONE_CODES = (16,)
 NOISE_CODES = CODES
 TONE_V = 0.04

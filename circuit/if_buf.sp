@@ -45,13 +45,13 @@ xreps6 rep11 ibp_cm vss rsil w=2u l=330.6u
 
 * load common mode, halved by the divider so that a pmos pair takes it from the quad starved
 * (loads at vdd) to the top code at ff_hot (about 0.43 V)
-* The 0.35 pF puts a pole near 9 MHz in the sense, so that the loop moves the quad current less
+* The 0.25 pF puts a pole near 10 MHz in the sense, so that the loop moves the quad current less
 * at the two-tone test's 10 MHz spacing. At ff_hot the loop's response there cost 1.3 dB of IM3
 * against the loop held.
 xrcmp ifx_p cm vss rhigh w=0.5u l=73.5u
 xrcmn ifx_n cm vss rhigh w=0.5u l=73.5u
 xrcmg cm vss vss rhigh w=0.5u l=36.6u
-xccmg cm vss cap_cmim w=16u l=16u
+xccmg cm vss cap_cmim w=13u l=13u
 
 * replica level halved alike, at six times the impedance so that it loads the replica as the
 * divider above loads the loads
@@ -68,12 +68,13 @@ xmtb tail_b pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xrdeg tail_a tail_b vss rhigh w=0.5u l=27.5u
 
 * start-up boost
-* While pre is high after enable, a switch and 3 kohm across the degeneration raise the loop's
-* unity gain about fivefold. Without it the quad current took 640 ns from enable at ss_cold.
+* While pre is high after enable, 25 kohm across the degeneration raises the loop's unity gain
+* about 2.5 times. Without it the quad current took 640 ns from enable at ss_cold, and a
+* stronger boost overshot on the extracted core until the quad current fell to zero.
 xmpri preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnri preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmboost tail_a preb boost vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xrboost boost tail_b vss rhigh w=0.5u l=1u
+xrboost boost tail_b vss rhigh w=0.5u l=9.2u
 
 xmia mir rhalf tail_a vdd sg13_lv_pmos w=8u l=1u ng=4
 xmib ctl cm tail_b vdd sg13_lv_pmos w=8u l=1u ng=4

@@ -138,7 +138,7 @@ frequency, so a tone at f_LO + f appears at the IF output at f. Its equations ar
     y = k u / (1 + j f / f_IF)     conversion to the IF and the IF pole
 
 with g1, g3, c3 and k complex, so that the transconductor's term and the quad chain's term add with
-their phases. The parameters are taken at codes 0, 12, 16, 28 and 31 (bench/model_parameters.py)
+their phases. The parameters are taken at codes 0, 12, 16, 20, 24, 28 and 31 (bench/model_parameters.py)
 and interpolated between them. Every deck holds the whole top cell, so that a mismatch sample's
 decks draw the whole chain's realisation, and reaches its inner nets with plain sources: gm_ff with
 its out nodes and the loads held at the out level and the loop's integrator held, which gives its

@@ -85,9 +85,9 @@ SIGNOFF OPEN means that everything that failed stands on the pending list `signo
 
 On a fresh machine the first command runs the whole mixer once at tt and trim code 16, from enable,
 on the schematic of every block, and prints its gain and two-tone IM3 in about two minutes. It
-exits 0 when the gain meets the function row (8.78 dB against 8). The drawn core, simulated as
-extracted, misses that row (7.13 dB), which `make test` reports. The second command installs what
-the tests use and runs the test command:
+exits 0 when the gain meets the function row (9.59 dB and -47.13 dBc against 8 dB, in a run of
+this revision's circuits before the supply work; `make test` judges the drawn core as extracted).
+The second command installs what the tests use and runs the test command:
 
     make mixer
     bash .ci/run
@@ -98,21 +98,20 @@ configuration in `signoff/` and prints the pending list:
 
     make test
 
-Longer runs are make targets that write a record under `runs/`, each from `signoff sim`. The
-records named below as from before the DAC change (4 fixed units and a 1.25-unit step in place of
-8 and one) were not run again on this revision. In the headroom table the tail column is the pair's
-source node, which sits on its degeneration resistors.
+Longer runs are make targets that write a record under `runs/`, each from `signoff sim`. In the
+headroom table the tail column is the pair's source node, which sits on its degeneration
+resistors.
 
 | target | record | what it runs |
 |---|---|---|
 | `make sweep` | runs/code_sweep.txt | whole-chain IM3, gain, quad current and out level against codes 0, 4, ..., 28, 31 at tt, ss_cold and ff_hot, beside the code of the trim procedure on the model, schematic |
-| `make model-records` | runs/model_records.txt | the model from the extracted core's block benches at each corner: IM3 against code and against the tones' level, gain against the IF frequency |
+| `make model-records` | runs/model_records.txt | the model from whole-chain decks on the extracted core at each corner: IM3 against code and against the tones' level, gain against the IF frequency |
 | `make im3-extracted` | runs/im3_extracted_tt.txt | the longer two-tone run on the extracted core at tt at the model's code: 200 ns of settling, a 400 ns window, 5 ps steps |
 | `make noise-shares` | runs/noise_shares.txt | the noise estimate with each device's share at three corners, schematic |
 | `make headroom` | runs/headroom.txt | stack headroom at the lo crossings, the input's peaks and the IF minimum, codes 4, 16 and 27, three corners |
 | `make crossings` | runs/crossings.txt | each block's bench at the crossings of the supply, temperature, process and passive ranges |
-| `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search, gain, IM3, quad current and out level on 10 fixed-seed mismatch samples at tt, beside the model's code |
-| `make stability` | runs/stability.txt | step and AC response of the bleed and trim references and the reference loop, three corners |
+| `make mismatch` | runs/mismatch_tt.txt | the whole-chain code search on 10 fixed-seed mismatch samples at tt, the gain, IM3 and quad current at the model's code, extracted core |
+| `make stability` | runs/stability.txt | step and AC response of the bleed reference, the common-mode loop and the reference loop, and the loop and the DAC's replica output over codes 0 to 31, three corners |
 | `make blocks` | (printed) | the block benches at one corner (CORNER=tt) |
 | `make layout-pictures` | layout/*.png | the pictures of the drawn cells |
 | `python3 tools/plot_datasheet.py` | doc/*.png | the datasheet's plots from runs/model_records.txt, runs/code_sweep.txt and runs/noise_shares.txt (needs matplotlib) |
@@ -142,7 +141,7 @@ at the crossings).
 | rtl/ | the trim engine trim_search of the test logic |
 | flow/ | the stock OpenROAD flow script for trim_search, its configuration and constraints |
 | layout/ | KLayout scripts of the drawn core (gm_ff, quad), their shared drawing helpers and pictures |
-| bench/ | ngspice decks of the specification's rows, the two-tone and trim command benches, the model's block benches (bench/model/) and parameter script, the trim procedure and the tester on the model (trim.sv, sv/), the logic's testbenches (logic/), block benches and record configurations in bench/block/ |
+| bench/ | ngspice decks of the specification's rows, the two-tone and trim command benches, the model's whole-chain decks (bench/model/) and parameter script, the trim procedure and the tester on the model (trim.sv, sv/), the logic's testbenches (logic/), block benches and record configurations in bench/block/ |
 | tools/ | IM3 and phasor measurement (im3.py), noise shares and estimate (noise_shares.py), headroom table (headroom.py), LU.b and wide-metal spacing (rules.py), the datasheet's plots (plot_datasheet.py) |
 | tests/ | pytest tests of the measurements, their cases in tests/cases/ with the scripts that write them, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the mixer, and the drawn quad and gm_ff), the locked limits and the pending list |
