@@ -63,7 +63,7 @@ mismatch: layout
 	signoff sim bench/block/extracted.toml mismatch --corner tt --samples 10 -j $(or $(JOBS),8) --out build/mismatch > build/mismatch.log; \
 	status=$$?; $(call RECORD,signoff sim bench/block/extracted.toml mismatch --samples 10,extracted core,build/mismatch/spec/mismatch/*/command.log build/mismatch.log) > runs/mismatch_tt.txt; exit $$status
 
-# the model at each corner from the trim bench's block benches on the extracted core: IM3 against
+# the model at each corner from the trim bench's whole-chain decks on the extracted core: IM3 against
 # code and against level, and the gain against the if frequency
 # signoff sim exits non-zero while a row of the bench is missed or has no value, so the record
 # checks the run folders instead.
@@ -71,7 +71,7 @@ model-records: layout
 	mkdir -p build
 	-signoff sim signoff/akemix.toml trim --corner $(CORNERS) --samples 0 -j 3 --out build/records > build/records.log
 	python3 bench/model_records.py build/records/spec/trim/tt build/records/spec/trim/ss_cold build/records/spec/trim/ff_hot > build/records/records.txt
-	$(call RECORD,signoff sim signoff/akemix.toml trim,model from block benches on the extracted core,build/records.log build/records/records.txt) > runs/model_records.txt
+	$(call RECORD,signoff sim signoff/akemix.toml trim,model from whole-chain decks on the extracted core,build/records.log build/records/records.txt) > runs/model_records.txt
 
 noise-shares:
 	mkdir -p build

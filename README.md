@@ -23,14 +23,16 @@ each part's process.
 ## Results
 
 The extracted-core figures below come from `signoff run signoff/akemix.toml` in the run of
-`.ci/run` on a clean clone of commit 12ccd14, whose circuits are this revision's, with gm_ff and
-quad drawn and simulated as extracted (capacitance only) and the other blocks as schematics, at
-the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 85 C, bcs
-passives). The supply
-current row is taken at 1.2 V and 27 C with each corner's process. The schematic figures come from
-`signoff sim` of the same benches with `--schematic` and from `make sweep` (runs/code_sweep.txt).
-The trim code is picked by the trim procedure on the model, whose parameters come from block
-benches of the same corner or sample. Rows not met stand in `signoff/pending`.
+`.ci/run` on a clean clone of commit d48524b, with gm_ff and quad drawn and simulated as extracted
+(capacitance only) and the other blocks as schematics, at the corners tt (1.2 V, 27 C), ss_cold
+(1.14 V, -40 C, wcs passives) and ff_hot (1.26 V, 85 C, bcs passives). The supply current row is
+taken at 1.2 V and 27 C with each corner's process and passives, at code 27. The schematic figures
+come from `signoff sim` of the same benches with `--schematic` on the circuits of commit a1a41a8
+(the same circuits but for the common-mode loop's start-up boost and sense pole, which move neither
+the supply nor the noise), as recorded in runs/supply_current_attempts.txt, runs/noise_shares.txt
+and runs/code_sweep.txt. The trim code is picked by the trim procedure on the model, whose
+parameters come from decks that hold the whole chain of the same corner or sample. Every binding
+row is met, and the pending list holds only the specification's later items.
 
 The noise figure is an estimate from `.noise` with the quad frozen (lo_p - lo_n held at +300 mV),
 split at the quad: devices ahead of it are taken at the lo's sidebands and folded by pi^2/8,
@@ -39,38 +41,42 @@ during the transitions and the lo buffer's noise.
 
 | row | figure | limit | extracted core: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | level | bench |
 |---|---|---|---|---|---|---|
-| function_tt | conversion gain from enable, code 16 (tt only) | at least 8 dB | 7.13, missed | 8.78 (make mixer, before the DAC change) | transistors | mixer |
-| conv_gain | conversion gain at the trimmed code, 10 mV tone | at least 8 dB | 7.58 / 7.55 / 7.08, missed | 9.10 / 9.01 / 8.53 | transistors | twotone |
-| trim_code | code of the trim procedure | 4 to 27 | 20 / 25 / 11 | 20 / 24 / 11 | model | trim |
-| trim_code_mismatch | code of the trim procedure, 10 samples at tt | 4 to 27 | 11 to 28, missed on sample 4 (11 with every block bench on the whole chain's draws, runs/trim_code_attempts.txt) | 11 to 22 (make mismatch) | model | trim |
-| im3_trimmed | IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -47.38 / -46.49 / -47.49 | -46.40 / -45.97 / -46.62 | transistors | twotone |
-| | IM3 - 2G at the trimmed code (design figure) | | -62.01 / -60.99 / -61.17 | -64.06 / -63.40 / -63.19 | transistors | twotone |
-| im3_trimmed_typ | IM3 at typical (stretch) | at most -55 dBc | -47.38, missed | -46.40 | transistors | twotone |
-| trim_improvement | IM3 at code 16 less IM3 at the trimmed code (stretch) | at least 10 dB | -0.05, missed | -0.26 | transistors | twotone |
-| model_gain | model gain less transistor gain at the same code (tt only) | at most 1 dB | 0.04 | 0.15 / 0.16 / 0.17 | model and transistors | twotone |
-| noise | input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.71 / 7.93 / 9.12 | 8.37 / 7.53 / 8.84 | transistors | noise |
-| supply_current | supply current at 1.2 V, 27 C (tt / ss / ff process) | at most 5.4 mA | 4.96 / 4.09 / 6.17, missed at ff | 4.97 / 4.10 / 6.18 | transistors | supply |
-| enable_settling | every bias current within 5 % after enable | at most 500 ns | 171 / 195 / 162 | | transistors | startup |
-| supply_startup | the same after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 28 / 33 / 10 | | transistors | startup |
+| function_tt | conversion gain from enable, code 16 (tt only) | at least 8 dB | 8.55 | 9.59 (make mixer, before the supply work) | transistors | mixer |
+| conv_gain | conversion gain at the trimmed code, 10 mV tone | at least 8 dB | 8.51 / 8.09 / 8.72 | see runs/code_sweep.txt | transistors | twotone |
+| trim_code | code of the trim procedure | 4 to 27 | 15 / 16 / 15 | see runs/code_sweep.txt | model | trim |
+| trim_code_mismatch | code of the trim procedure, 10 samples at tt | 4 to 27 | 14 to 23 | | model | trim |
+| im3_trimmed | IM3 at the trimmed code, two 40 mV tones | at most -45 dBc | -48.38 / -46.03 / -45.34 | see runs/code_sweep.txt | transistors | twotone |
+| | IM3 - 2G at the trimmed code (design figure) | | -64.89 / -61.62 / -62.30 | | transistors | twotone |
+| im3_trimmed_typ | IM3 at typical (stretch) | at most -55 dBc | -48.38, missed | | transistors | twotone |
+| trim_improvement | IM3 at code 16 less IM3 at the trimmed code (stretch) | at least 10 dB | -0.03, missed | | transistors | twotone |
+| model_gain | model gain less transistor gain at the same code (tt only) | at most 1 dB | 0.05 | | model and transistors | twotone |
+| noise | input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.84 / 7.93 / 9.37 | 8.63 / 7.72 / 9.18 | transistors | noise |
+| supply_current | supply current at 1.2 V, 27 C, code 27 (tt / ss / ff process) | at most 5.4 mA | 4.70 / 4.37 / 5.12 | 4.71 / 4.39 / 5.14 | transistors | supply |
+| enable_settling | every bias current, the quad current and the loop's sink within 5 % after enable | at most 500 ns | 334 / 471 / 228 | | transistors | startup |
+| supply_startup | the same after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 105 / 260 / 36 | | transistors | startup |
 | logic_bench | failed checks of trim_search around the model | 0 | 0 | | logic | logic |
 | logic_reset | unknown outputs after reset in Icarus | 0 | 0 | | logic | logic |
 | flow_setup_slack | setup slack, slow and fast libraries, 5 % derate | at least 0 ns | 12.82 | | routed logic | flow |
 | flow_hold_slack | hold slack, slow and fast libraries, 5 % derate | at least 0 ns | 0.11 | | routed logic | flow |
 | flow_route | routing and DRC violations | 0 | 0 | | routed logic | flow |
-| (project) | step overshoot of the bleed, trim and reference loops | at most 20 % | 0.22 / 7.89 / 0.10, 1.52 / 2.83 / 0.73, 2.50 / 10.99 / 1.50 | | transistors | stability |
-| (project) | reference loop gain | at most 0.7 | 0.515 / 0.514 / 0.522 | | transistors | stability |
+| (project) | step overshoot of the bleed reference, the common-mode loop and the reference loop | at most 20 % | 5.41 / 10.78 / 2.16, 0 / 0 / 0, 0 / 0.10 / 0 | | transistors | stability |
+| (project) | common-mode loop's offset at codes 4 to 27 | at most 25 mV | 5.99 / 4.91 / 8.63 | | transistors | stability |
+| (project) | lowest replica output over codes 0 to 31 | at least 0.3 V | 0.504 / 0.572 / 0.437 | | transistors | stability |
+| (project) | reference loop gain | at most 0.7 | 0.473 / 0.424 / 0.515 | | transistors | stability |
 
-The model's code is compared with the whole chain's own search in
-runs/code_sweep.txt: on the schematic the whole chain picks 16, 24 and 12 where the model picks 20,
-24 and 11, with 0.3 dB between codes 16 and 20 at tt. The model's gain differs from the
-transistors' by 0.15 to 0.17 dB on the schematic and 0.04 dB on the extracted core at tt.
+The design targets of this revision are met in part. The quad current at code 16 is 242 / 198 /
+288 uA a side (-18 % to +19 % of tt, read from the loads' drop over their nominal 1.65 kohm with
+the lo frozen, in the stability bench of the same run), and the trim's codes lie within 14 to 23
+over the corners and samples. The gain at the trimmed code is 8.09 dB at ss_cold against a target of 8.4,
+the drawn core lies 0.92 dB below the schematic at tt against a target of 0.6
+(runs/extracted_gain_attempts.txt, four layout attempts), and IM3 at the trimmed code keeps only
+0.34 dB of margin at ff_hot against the target of -46.5 dBc. doc/failures.rst keeps these open.
 
 The drawn cells pass their own configurations: quad (rf_share, at least -0.3 dB) and gm_ff (gm_rf,
-at least 4.3 mS at 2.45 GHz), each with the kit's DRC, LVS and the extracted netlist, and LU.b and the
-wide-metal spacing measured by tools/rules.py. The conversion gain is missed because the extracted
-core loses about 1.5 dB to the wiring of the out nodes and of the correction path and to the
-coupling capacitors' own plates (runs/extracted_gain_attempts.txt). doc/datasheet.rst describes the
-pins, the operation, the trim procedure and the model, with the main curves.
+at least 4.3 mS at 2.45 GHz), each with the kit's DRC, LVS and the extracted netlist, and LU.b and
+the wide-metal spacing measured by tools/rules.py. gm_ff is a common-centroid stack of four core
+rows. doc/datasheet.rst describes the pins, the operation, the trim procedure and the model, with
+the main curves.
 
 ![gm_ff](layout/gm_ff.png)
 
