@@ -63,12 +63,12 @@ Operation
 With en low every bias current is off. When en rises, the self-biased beta-multiplier reference
 starts through its start-up branch, and the start-up pulse pre holds the error-pair gates at their
 bias for 200 to 330 ns while the sense nodes settle. During pre the common-mode loop runs about
-five times faster, so the quad current settles with the bias. Every bias current, the quad current
+2.5 times faster, so the quad current settles with the bias. Every bias current, the quad current
 and the loop's own sink are within 5 % of their final values within 500 ns of the enable edge at
 every corner, and within 500 ns of the end of a supply ramp with en held high. The trim code is
 meant to be set before use.
 
-The common-mode loop senses the loads through a 9 MHz pole and crosses near 2 MHz, so that it does
+The common-mode loop senses the loads through a 10 MHz pole and crosses near 2 MHz, so that it does
 not move the quad current at a two-tone test's 10 MHz spacing. It holds the loads' common mode
 within 15 mV of the replica at every code from 0 to 31.
 
@@ -153,11 +153,12 @@ Results
 
 Figures are given at tt / ss_cold / ff_hot. The extracted column simulates gm_ff and quad as
 extracted from their layouts and the other blocks as schematics, and comes from
-``signoff run signoff/akemix.toml`` in the run of ``.ci/run`` on a clean clone of commit 12ccd14,
-whose circuits are this revision's. The schematic column
-comes from ``signoff sim`` with ``--schematic``, except the gain from enable (``make mixer``, before
-the DAC change). The trim code rows are on the model, whose parameters come from the block benches
-of the same level.
+``signoff run signoff/akemix.toml`` in the run of ``.ci/run`` on a clean clone of commit d48524b.
+The schematic column comes from ``signoff sim`` with ``--schematic`` on the circuits of commit
+a1a41a8, whose common-mode loop differs only in its start-up boost and sense pole
+(runs/supply_current_attempts.txt), except the gain from enable (``make mixer`` before the supply
+work). The trim code rows are on the model, whose parameters come from whole-chain decks of the
+same level. The supply current is taken at 1.2 V and 27 C with each corner's process, at code 27.
 
 .. list-table::
    :header-rows: 1
@@ -170,63 +171,63 @@ of the same level.
      - Bench
    * - Conversion gain at the trimmed code, 2.45 GHz to 20 MHz, 10 mV tone
      - at least 8 dB
-     - 7.58 / 7.55 / 7.08 (missed)
-     - 9.10 / 9.01 / 8.53
+     - 8.51 / 8.09 / 8.72
+     - not run at these codes
      - twotone
    * - Conversion gain from enable at code 16 (tt)
      - at least 8 dB
-     - 7.13 (missed)
-     - 8.78
+     - 8.55
+     - 9.59
      - mixer
    * - IM3 at the trimmed code, two 40 mV tones at 2.450 and 2.460 GHz
      - at most -45 dBc
-     - -47.38 / -46.49 / -47.49
-     - -46.40 / -45.97 / -46.62
+     - -48.38 / -46.03 / -45.34
+     - not run at these codes
      - twotone
    * - Trim code on the model
      - 4 to 27
-     - 20 / 25 / 11
-     - 20 / 24 / 11
+     - 15 / 16 / 15
+     - not run
      - trim
    * - Trim code on the model, 10 mismatch samples at tt
      - 4 to 27
-     - 11 to 28 (28 on one sample, missed)
-     - 11 to 22 (make mismatch)
+     - 14 to 23
+     - not run
      - trim
    * - Model gain against the transistors' at the same code (tt)
      - within 1 dB
-     - 0.04
-     - 0.15
+     - 0.05
+     - not run
      - twotone
    * - Input-referred noise at 2 MHz, quad frozen (estimate)
      - at most 10 nV/rtHz
-     - 8.71 / 7.93 / 9.12
-     - 8.37 / 7.53 / 8.84
+     - 8.84 / 7.93 / 9.37
+     - 8.63 / 7.72 / 9.18
      - noise
-   * - Supply current at 1.2 V and 27 C
+   * - Supply current at 1.2 V and 27 C, code 27
      - at most 5.4 mA
-     - 4.96 / 4.09 / 6.17 (missed at ff)
-     - 4.97 / 4.10 / 6.18
+     - 4.70 / 4.37 / 5.12
+     - 4.71 / 4.39 / 5.14
      - supply
    * - Settling after enable, every bias current within 5 %
      - at most 500 ns
-     - 171 / 195 / 162
-     - not run
+     - 334 / 471 / 228
+     - not run on this revision
      - startup
    * - Settling after supply ramps of 1 us, 20 us and 1 ms
      - at most 500 ns
-     - 28 / 33 / 10
-     - not run
+     - 105 / 260 / 36
+     - not run on this revision
      - startup
    * - IM3 at typical (stretch)
      - at most -55 dBc
-     - -47.38 (missed)
-     - -46.40
+     - -48.38 (missed)
+     - not run
      - twotone
    * - IM3 improvement over code 16 at typical (stretch)
      - at least 10 dB
-     - -0.05 (missed)
-     - -0.26
+     - -0.03 (missed)
+     - not run
      - twotone
    * - trim_search failed checks, unknown outputs after reset
      - 0, 0
@@ -244,13 +245,16 @@ of the same level.
      - not run
      - flow
 
+The longer two-tone run on the extracted core at tt (200 ns of settling, a 400 ns window at 5 ps
+steps) gives -48.20 dBc at code 15 (runs/im3_extracted_tt.txt).
+
 Curves
 ------
 
 .. figure:: im3_code.png
 
-   IM3 against code at the three corners: lines from the model on the extracted core's block
-   benches (runs/model_records.txt), crosses from whole-chain runs on the schematic
+   IM3 against code at the three corners: lines from the model on the extracted core's whole-chain
+   decks (runs/model_records.txt), crosses from whole-chain runs on the schematic
    (runs/code_sweep.txt). Dots mark the code that the trim procedure picks.
 
 .. figure:: gain_if.png

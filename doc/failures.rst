@@ -248,13 +248,29 @@ Loop offset 86 mV (tt)
 
 Loop at 2 MHz took 640 ns from enable (ss_cold)
    The integrator starts at ground with the sink off, so the quad current starts high and the loop
-   ramps ctl through the sink's threshold before it regulates. With the 9 MHz sense pole the quad
-   current came within 5% only 640 ns after enable. While pre is high a switch and 3 kohm now short
-   most of the amplifier's degeneration, about five times the unity gain, and the integrator is
-   1.14 pF. A larger integrator (1.6 pF) kept 0.3 dB more IM3 at ff_hot but left the loop's sink
-   outside 5% until 650 ns, and a boost stretched past pre rang. Enable settling is 466 ns at
-   ss_cold on the schematic. The 1.14 pF loop gives -46.08 dBc at ff_hot, code 12, against
-   -46.48 dBc with its integrator held, and -45.37 dBc at 0.8 pF (400 ns runs).
+   ramps ctl through the sink's threshold before it regulates. With a 9 MHz sense pole the quad
+   current came within 5% only 640 ns after enable on the schematic. While pre is high, 25 kohm
+   now lies across the amplifier's 75 kohm degeneration. A stronger boost (3 kohm) and a boost
+   stretched past pre overshot until the quad current fell to zero on the extracted core (607 ns in
+   a CI run), and a 1.6 pF integrator kept 0.3 dB more IM3 at ff_hot but left the loop's sink
+   outside 5% until 650 ns. With the sense pole at 10 MHz and 1.14 pF, enable settling is 471 ns at
+   ss_cold on the extracted core, 29 ns inside the row. At ff_hot, code 12, the schematic gave
+   -46.08 dBc at 1.14 pF (9 MHz pole) against -46.48 dBc with the integrator held and -45.37 dBc at
+   0.8 pF (400 ns runs).
+
+Model picked code 25 at ff_hot (extracted core)
+   With the model's parameters at codes 0, 12, 16, 28 and 31 the interpolation between 16 and 28
+   missed where the gain turns down at ff_hot, so the tester's sweep read IM3 falling into the
+   collapse, 2.6 dB of gain below the best, and picked code 25. The whole chain there gave
+   -40.81 dBc and 7.10 dB (CI run of commit c811b67). Codes 20 and 24 are back in
+   the decks, and the model picks 15.
+
+Design targets at the trimmed code (extracted core)
+   The targets are 8.4 dB of gain, the drawn core within 0.6 dB of the schematic, and IM3 at most
+   -46.5 dBc. The CI run of d48524b gives 8.51 / 8.09 / 8.72 dB and -48.38 / -46.03 / -45.34 dBc at
+   tt / ss_cold / ff_hot, and the drawn core lies 0.92 dB below the schematic at tt. The limits
+   (8 dB, -45 dBc) are met. The ff_hot minimum of the whole chain is narrow, and the common-mode
+   loop's response at the tone spacing costs 0.4 to 1.1 dB there. Open.
 
 LO buffer and quad
 ------------------
