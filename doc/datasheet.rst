@@ -65,8 +65,10 @@ starts through its start-up branch, and the start-up pulse pre holds the error-p
 bias for 200 to 330 ns while the sense nodes settle. During pre the common-mode loop runs about
 2.5 times faster, so the quad current settles with the bias. Every bias current, the quad current
 and the loop's own sink are within 5 % of their final values within 500 ns of the enable edge at
-every corner, and within 500 ns of the end of a supply ramp with en held high. The trim code is
-meant to be set before use.
+every corner, at the code that the trim picks there. At slow process and -40 C the quad current
+settles later at low codes, and takes longer than 500 ns at code 4. At code 16 the same currents
+are within 5 % within 500 ns of the end of a supply ramp with en held high. The trim code is meant
+to be set before use.
 
 The common-mode loop senses the loads through a 10 MHz pole and crosses near 2 MHz, so that it does
 not move the quad current at a two-tone test's 10 MHz spacing. It holds the loads' common mode
@@ -75,14 +77,16 @@ within 15 mV of the replica at every code from 0 to 31.
 Trim procedure
 --------------
 
-The trim is set once in production at the part's own process. The tester applies two tones of
-40 mV peak differential each at 2.450 and 2.460 GHz with the LO at 2.430 GHz, and takes one IM3
-reading at each code from 0 to 31: the worse of the products at 10 and 40 MHz against the
-neighbouring tone at 20 or 30 MHz. Codes whose two-tone gain lies more than 3 dB below the best
-are passed over, because where the quad starves or its switches lose V_DS the tones collapse and
-IM3 in dBc falls again. The code of the lowest reading among the rest is written to the trim pins.
-The design centres the minimum on code 16 at typical process, where the whole chain's own minimum
-lies on the schematic. The model's lies at code 20, 0.3 dB away on the whole chain.
+The trim is set once in production at the part's own process. The gain and IM3 figures hold with the
+code found at the temperature and supply of use. A code found at 27 C and 1.2 V and kept fails the
+IM3 limit on a fast part at 85 C and 1.26 V, and the gain limit on a slow part at -40 C and 1.14 V.
+The tester applies two tones of 40 mV peak differential each at 2.450 and 2.460 GHz with the LO at
+2.430 GHz, and takes one IM3 reading at each code from 0 to 31: the worse of the products at 10 and
+40 MHz against the neighbouring tone at 20 or 30 MHz. Codes whose two-tone gain lies more than 3 dB
+below the best are passed over, because where the quad starves or its switches lose V_DS the tones
+collapse and IM3 in dBc falls again. The code of the lowest reading among the rest is written to the
+trim pins. The design centres the minimum on code 16 at typical process, where the whole chain's own
+minimum lies on the schematic. The model's lies at code 20, 0.3 dB away on the whole chain.
 
 In the test logic the search is made by ``trim_search`` (rtl/trim_search.sv), which steps the code
 from the tester's readings and holds the code of the lowest one.
@@ -209,7 +213,7 @@ same level. The supply current is taken at 1.2 V and 27 C with each corner's pro
      - 4.70 / 4.37 / 5.12
      - 4.71 / 4.39 / 5.14
      - supply
-   * - Settling after enable, every bias current within 5 %
+   * - Settling after enable at code 16 with the LO held, every bias current within 5 %
      - at most 500 ns
      - 334 / 471 / 228
      - not run on this revision
@@ -302,6 +306,5 @@ to 1.9 codes on one schematic sample against 100 ns (runs/trim_code_attempts.txt
 long for the sign-off use the model: IM3 against code and against level, and the gain against the
 IF frequency, at each corner (runs/model_records.txt).
 
-Not simulated: the LO buffer's and the switches' transition noise, inductance of the wiring,
-the extracted bias, lo_buf and if_buf, and a trimmed part's drift after the trim over temperature
-and supply.
+Not simulated: the LO buffer's and the switches' transition noise, inductance of the wiring, and
+the extracted bias, lo_buf and if_buf.

@@ -258,6 +258,14 @@ Loop at 2 MHz took 640 ns from enable (ss_cold)
    -46.08 dBc at 1.14 pF (9 MHz pole) against -46.48 dBc with the integrator held and -45.37 dBc at
    0.8 pF (400 ns runs).
 
+Enable settling named no code (ss_cold, extracted core)
+   The startup bench runs code 16 with the lo held, while the datasheet claimed settling within
+   500 ns at every code. The common-mode loop that sets the quad current is slowest at low codes,
+   so at slow process and -40 C the quad current settles later there and takes longer than 500 ns
+   at code 4. The row binds at the code that the trim picks, where it is met. The datasheet and
+   the README now name the code and the lo condition of the settling figures. The circuit is
+   unchanged.
+
 Model picked code 25 at ff_hot (extracted core)
    With the model's parameters at codes 0, 12, 16, 28 and 31 the interpolation between 16 and 28
    missed where the gain turns down at ff_hot, so the tester's sweep read IM3 falling into the
@@ -403,6 +411,14 @@ Block benches of one mismatch sample are not one realisation
    30 minutes do not allow (runs/trim_code_attempts.txt). The mismatch row of the trim therefore
    judges the model over ten fixed-seed draws of the block benches, not over the whole chain's
    samples, and stays pending. Open.
+
+Trim code kept from 27 C and 1.2 V
+   The datasheet read as if a code found once in production held over temperature and supply,
+   while the benches trim at each corner and never keep a code. The IM3 minimum moves to lower
+   codes as the temperature rises, so a code found at 27 C and 1.2 V and kept fails the IM3 limit
+   on a fast part at 85 C and 1.26 V, and the gain limit on a slow part at -40 C and 1.14 V. The
+   trim procedure now states that the figures hold with the code found at the temperature and
+   supply of use. The circuit is unchanged, and the drift is not part of any bench.
 
 Bias block set the block benches' run time
    The first quad-chain bench carried the bias block for lo_buf's and if_buf's currents, and took

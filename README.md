@@ -52,7 +52,7 @@ during the transitions and the lo buffer's noise.
 | model_gain | model gain less transistor gain at the same code (tt only) | at most 1 dB | 0.05 | | model and transistors | twotone |
 | noise | input-referred noise at 2 MHz, quad frozen (estimate) | at most 10 nV/rtHz | 8.84 / 7.93 / 9.37 | 8.63 / 7.72 / 9.18 | transistors | noise |
 | supply_current | supply current at 1.2 V, 27 C, code 27 (tt / ss / ff process) | at most 5.4 mA | 4.70 / 4.37 / 5.12 | 4.71 / 4.39 / 5.14 | transistors | supply |
-| enable_settling | every bias current, the quad current and the loop's sink within 5 % after enable | at most 500 ns | 334 / 471 / 228 | | transistors | startup |
+| enable_settling | every bias current, the quad current and the loop's sink within 5 % after enable, code 16, lo held at +300 mV | at most 500 ns | 334 / 471 / 228 | | transistors | startup |
 | supply_startup | the same after supply ramps of 1 us, 20 us, 1 ms | at most 500 ns | 105 / 260 / 36 | | transistors | startup |
 | logic_bench | failed checks of trim_search around the model | 0 | 0 | | logic | logic |
 | logic_reset | unknown outputs after reset in Icarus | 0 | 0 | | logic | logic |
