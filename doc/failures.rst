@@ -259,8 +259,8 @@ Loop at 2 MHz took 640 ns from enable (ss_cold)
    0.8 pF (400 ns runs).
 
 Enable settling named no code (ss_cold, extracted core)
-   The startup bench runs code 16 with the lo held, while the datasheet claimed settling within
-   500 ns at every code. The common-mode loop that sets the quad current is slowest at low codes,
+   The startup bench runs code 16 with the lo held, while the datasheet's settling sentence named
+   no code. The common-mode loop that sets the quad current is slowest at low codes,
    so at slow process and -40 C the quad current settles later there and takes longer than 500 ns
    at code 4. The row binds at the code that the trim picks, where it is met. The datasheet and
    the README now name the code and the lo condition of the settling figures. The circuit is
